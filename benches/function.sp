@@ -1,0 +1,72 @@
+* Whole-circuit function at trim code 16
+
+.include ../ip/bias_distributor.spice
+.include adc_load.spice
+
+* supply ramp and pins through real source impedance
+VDD vdd 0 pwl(0 0 10u {vdd})
+VREFS vrefs 0 1.2
+RREF vrefs vref 10k
+VPD pds 0 pwl(0 0 10u {vdd} 20u {vdd} 20.002u 0)
+RPD pds pd 1k
+VRANGE ranges 0 pwl(0 0 60u 0 60.002u {vdd})
+RRANGE ranges range 1k
+VT4 t4s 0 pwl(0 0 10u {vdd})
+RT4 t4s t4 1k
+RT0 t0 0 1k
+RT1 t1 0 1k
+RT2 t2 0 1k
+RT3 t3 0 1k
+
+XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
+
+* ADC bias-mirror loads through ammeters
+XL0 ld0 vdd adc_load
+XL1 ld1 vdd adc_load
+XL2 ld2 vdd adc_load
+XL3 ld3 vdd adc_load
+VM0 ld0 out0 0
+VM1 ld1 out1 0
+VM2 ld2 out2 0
+VM3 ld3 out3 0
+
+.save v(vdd) v(out0) v(out1) v(out2) v(out3) i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.xvi.np) v(xdut.xdac.nbase) v(xdut.vr)
+.save @m.xdut.xvi.xmpass.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat]
+.tran 20n 100u
+
+.control
+run
+meas tran ilo0 avg i(vm0) from=55u to=60u
+meas tran ilo1 avg i(vm1) from=55u to=60u
+meas tran ilo2 avg i(vm2) from=55u to=60u
+meas tran ilo3 avg i(vm3) from=55u to=60u
+meas tran ihi0 avg i(vm0) from=95u to=100u
+meas tran ihi1 avg i(vm1) from=95u to=100u
+meas tran ihi2 avg i(vm2) from=95u to=100u
+meas tran ihi3 avg i(vm3) from=95u to=100u
+meas tran vout_lo0 avg v(out0) from=55u to=60u
+meas tran vout_lo3 avg v(out3) from=55u to=60u
+meas tran vout_hi0 avg v(out0) from=95u to=100u
+meas tran vout_hi3 avg v(out3) from=95u to=100u
+meas tran vdd_final avg v(vdd) from=95u to=100u
+meas tran vnp_final avg v(xdut.xvi.np) from=95u to=100u
+meas tran vnbase_final avg v(xdut.xdac.nbase) from=95u to=100u
+meas tran vdsat_pass avg @m.xdut.xvi.xmpass.msky130_fd_pr__pfet_01v8[vdsat] from=95u to=100u
+meas tran vdsat_copy avg @m.xdut.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat] from=95u to=100u
+meas tran vr_final avg v(xdut.vr) from=95u to=100u
+let errors = abs(vector(8))
+let errors[0] = abs(ilo0/10u - 1)
+let errors[1] = abs(ilo1/10u - 1)
+let errors[2] = abs(ilo2/10u - 1)
+let errors[3] = abs(ilo3/10u - 1)
+let errors[4] = abs(ihi0/40u - 1)
+let errors[5] = abs(ihi1/40u - 1)
+let errors[6] = abs(ihi2/40u - 1)
+let errors[7] = abs(ihi3/40u - 1)
+let error_pct = 100 * vecmax(errors)
+let margin_pass = vdd_final - vnp_final - abs(vdsat_pass)
+let margin_copy = vdd_final - vnbase_final - abs(vdsat_copy)
+let cascode_vsd = vnp_final - vr_final
+print error_pct margin_pass margin_copy cascode_vsd
+.endc
+.end

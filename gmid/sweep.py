@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+# gm/ID sweep of the 1.8 V MOSFETs
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE_DIR = ROOT / "build" / "gmid"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+}
+CORNERS = {"tt": 27, "ss": -40, "ff": 125}
+LENGTHS = (0.5, 1, 2, 4, 8)
+DRAIN_VOLTAGES = (0.15, 0.5)
+WIDTH = 10.0
+DIFFUSION_EXTENT = 0.29
+SUPPLY = 1.8
+GATE_STEP = 0.01
+GATE_POINTS = 181
+PARALLEL_RUNS = 2
+
+COLUMNS = ("l_um", "vds_v", "vgs_v", "id_w_a_per_um", "gm_id_per_v",
+           "gm_gds", "cgg_w_f_per_um", "ft_hz")
+DEVICE_OUTPUTS = ("id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo")
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+def table_path(device, corner, table_dir=TABLE_DIR):
+    return Path(table_dir) / f"{device}_01v8_{corner}.csv"
+
+
+def operating_points():
+    return [(length, vds) for length in LENGTHS for vds in DRAIN_VOLTAGES]
+
+
+def device_vector(index, model, output):
+    return f"@m.xd{index}.m{model}[{output}]"
+
+
+def build_deck(device, corner, output_file):
+    model = MODELS[device]
+    area = WIDTH * DIFFUSION_EXTENT
+    perimeter = 2 * (WIDTH + DIFFUSION_EXTENT)
+    geometry = f"w={WIDTH:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    lines = [
+        f"* gm/ID sweep of {model} at corner {corner}",
+        f".lib {MODEL_LIB} {corner}",
+        f".temp {CORNERS[corner]}",
+    ]
+
+    # Bias with source and body tied, so VSB is zero
+    if device == "nfet":
+        lines.append("vgs g 0 0")
+    else:
+        lines.append(f"vsup s 0 {SUPPLY:g}")
+        lines.append("vgs s g 0")
+    for index, (length, vds) in enumerate(operating_points(), start=1):
+        if device == "nfet":
+            lines.append(f"vd{index} d{index} 0 {vds:g}")
+            lines.append(f"xd{index} d{index} g 0 0 {model} l={length:g} {geometry}")
+        else:
+            lines.append(f"vd{index} s d{index} {vds:g}")
+            lines.append(f"xd{index} d{index} g s s {model} l={length:g} {geometry}")
+
+    # Save the device outputs and sweep the gate
+    vectors = [device_vector(index, model, output)
+               for index in range(1, len(operating_points()) + 1)
+               for output in DEVICE_OUTPUTS]
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    for vector in vectors:
+        lines.append(f"save {vector}")
+    lines.append(f"dc vgs 0 {SUPPLY:g} {GATE_STEP:g}")
+    lines.append("set wr_singlescale")
+    lines.append("set wr_vecnames")
+    lines.append("option numdgt=9")
+    lines.append(f"wrdata {output_file} " + " ".join(vectors))
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [[float(value) for value in line.split()]
+                for line in handle if line.strip()]
+    columns = {name: [row[position] for row in rows]
+               for position, name in enumerate(names)}
+    return names[0], columns
+
+
+def reduce_run(device, columns, scale):
+    model = MODELS[device]
+    gate = columns[scale]
+    if len(gate) != GATE_POINTS:
+        raise ValueError(f"expected {GATE_POINTS} gate points, got {len(gate)}")
+    rows = []
+    for index, (length, vds) in enumerate(operating_points(), start=1):
+        value = {output: columns[device_vector(index, model, output)]
+                 for output in DEVICE_OUTPUTS}
+        for point, vgs in enumerate(gate):
+            drain_current = abs(value["id"][point])
+            gm = value["gm"][point]
+            gds = value["gds"][point]
+
+            # Add the overlap capacitances because the device cgg is only the intrinsic part
+            cgg = (value["cgg"][point] + value["cgso"][point]
+                   + value["cgdo"][point] + value["cgbo"][point])
+            rows.append((length, vds, abs(vgs), drain_current / WIDTH,
+                         gm / drain_current, gm / gds, cgg / WIDTH,
+                         gm / (2 * math.pi * cgg)))
+    return rows
+
+
+def check_rows(rows):
+    problems = []
+    for row in rows:
+        if not all(math.isfinite(value) for value in row):
+            problems.append(f"non-finite value at L={row[0]:g} VDS={row[1]:g} VGS={row[2]:.2f}")
+        elif row[3] <= 0 or row[4] <= 0 or row[6] <= 0:
+            problems.append(f"non-positive ID, gm or Cgg at L={row[0]:g} VDS={row[1]:g} VGS={row[2]:.2f}")
+    return problems
+
+
+def write_table(path, device, corner, rows, version):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".csv.tmp")
+    with open(temporary, "w") as handle:
+        handle.write(f"# Generated by gmid/sweep.py from {version} sweeps of {MODELS[device]}, "
+                     f"corner {corner} at {CORNERS[corner]} C, W = {WIDTH:g} um, "
+                     f"VSB = 0, voltages are magnitudes\n")
+        handle.write(",".join(COLUMNS) + "\n")
+        for row in rows:
+            handle.write(f"{row[0]:g},{row[1]:g},{row[2]:.2f},"
+                         + ",".join(f"{value:.6e}" for value in row[3:]) + "\n")
+    temporary.replace(path)
+
+
+def ngspice_version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for word in result.stdout.split():
+        if word.startswith("ngspice-"):
+            return word
+    return "ngspice"
+
+
+def run_one(device, corner, run_dir):
+    name = f"{device}_{corner}"
+    deck = run_dir / f"{name}.sp"
+    data = run_dir / f"{name}.txt"
+    log = run_dir / f"{name}.log"
+    data.unlink(missing_ok=True)
+    deck.write_text(build_deck(device, corner, data.name))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - start
+    if result.returncode != 0:
+        return name, None, elapsed, f"ngspice exited with {result.returncode}, see {log}"
+    errors = [line.strip() for line in log.read_text().splitlines()
+              if line.lower().startswith("error")]
+    if errors:
+        return name, None, elapsed, f"{errors[0]} (see {log})"
+    if not data.exists() or data.stat().st_size == 0:
+        return name, None, elapsed, f"no sweep data written, see {log}"
+    try:
+        scale, columns = read_wrdata(data)
+        rows = reduce_run(device, columns, scale)
+    except (KeyError, ValueError, ZeroDivisionError) as problem:
+        return name, None, elapsed, f"unusable sweep data in {data}: {problem}"
+    return name, rows, elapsed, None
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Build the gm/ID tables from ngspice sweeps.")
+    parser.add_argument("--run-dir", type=Path,
+                        help="folder for decks and raw sweep data (default: a new temporary folder)")
+    parser.add_argument("--table-dir", type=Path, default=TABLE_DIR)
+    arguments = parser.parse_args()
+
+    if not MODEL_LIB.exists():
+        print(f"error: model library {MODEL_LIB} not found", file=sys.stderr)
+        return 1
+    run_dir = arguments.run_dir or Path(tempfile.mkdtemp(prefix="gmid_"))
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    version = ngspice_version()
+    jobs = [(device, corner) for device in MODELS for corner in CORNERS]
+    print(f"Sweeping {len(jobs)} device corners with {version}, decks in {run_dir}", flush=True)
+
+    # Run the corners two at a time
+    start = time.monotonic()
+    failures = []
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(run_one, device, corner, run_dir) for device, corner in jobs]
+        for count, ((device, corner), future) in enumerate(zip(jobs, futures), start=1):
+            name, rows, elapsed, problem = future.result()
+            path = table_path(device, corner, arguments.table_dir)
+            if problem is None:
+                problems = check_rows(rows)
+                if not rows:
+                    problem = "empty table"
+                elif problems:
+                    problem = f"{len(problems)} bad points, first: {problems[0]}"
+            if problem is not None:
+                path.unlink(missing_ok=True)
+                failures.append(f"{name}: {problem}")
+                print(f"[{count}/{len(jobs)}] {name} FAILED after {elapsed:.1f} s: {problem}", flush=True)
+                continue
+            write_table(path, device, corner, rows, version)
+            print(f"[{count}/{len(jobs)}] {name} done in {elapsed:.1f} s, "
+                  f"{len(rows)} points written to {path}", flush=True)
+
+    total = time.monotonic() - start
+    if failures:
+        print(f"{len(failures)} of {len(jobs)} sweeps failed in {total:.1f} s:", file=sys.stderr)
+        for failure in failures:
+            print(f"  {failure}", file=sys.stderr)
+        return 1
+    print(f"All {len(jobs)} tables written in {total:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
