@@ -32,6 +32,8 @@ VM3 ld3 out3 0
 
 .save v(vdd) v(out0) v(out1) v(out2) v(out3) i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.xvi.np) v(xdut.xdac.nbase) v(xdut.vr)
 .save @m.xdut.xvi.xmpass.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat]
+* Integrate with Gear, because the trapezoidal rule rings point to point on the clamped VCNS node.
+.option method=gear
 .tran 20n 100u
 
 .control

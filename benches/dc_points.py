@@ -1,0 +1,210 @@
+"""DC operating points of the bias distributor"""
+
+import os
+import re
+import shutil
+import subprocess
+from collections import namedtuple
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "ip" / "bias_distributor.spice"
+LOAD = ROOT / "benches" / "adc_load.spice"
+
+VREF = 1.2
+LIVE_WINDOW = 0.010
+OUTPUT_COUNT = 4
+TRIM_BITS = 5
+
+NUMBER = r"[+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?"
+POINT_LINE = re.compile(
+    rf"point temp=({NUMBER}) range=([01]) code=(\d+) vr=({NUMBER})"
+    + "".join(rf" i{output}=({NUMBER})" for output in range(OUTPUT_COUNT))
+)
+TEMP_LINE = re.compile(rf"Doing analysis at TEMP = ({NUMBER}) and TNOM = {NUMBER}")
+ERROR_LINE = re.compile(r"\s*error\b", re.IGNORECASE)
+
+Point = namedtuple("Point", "vr currents transient")
+
+DECK = """\
+* Bias distributor DC points
+.include "{header}"
+.include "{netlist}"
+.include "{top}"
+.include "{load}"
+
+* supply, reference and pins through their source resistance
+VDD vdd 0 {{vdd}}
+VREFS vrefs 0 1.2
+RREF vrefs vref 10k
+RPD pd 0 1k
+VRANGE ranges 0 0
+RRANGE ranges range 1k
+{trim_pins}
+XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
+
+* ADC bias-mirror loads through ammeters
+XL0 ld0 vdd adc_load
+XL1 ld1 vdd adc_load
+XL2 ld2 vdd adc_load
+XL3 ld3 vdd adc_load
+VM0 ld0 out0 0
+VM1 ld1 out1 0
+VM2 ld2 out2 0
+VM3 ld3 out3 0
+
+.save v(xdut.vr) i(vm0) i(vm1) i(vm2) i(vm3)
+
+.control
+let high = @vdd[dc]
+{points}
+.endc
+.end
+"""
+
+
+class PointError(Exception):
+    pass
+
+
+def key(temp, range_bit, code):
+    return (float(f"{temp:g}"), int(range_bit), int(code))
+
+
+def point_block(temp, range_bit, code):
+    lines = [f"* temp {temp:g} range {range_bit} code {code}", f"option temp = {temp:g}"]
+    lines.append(f"alter vrange dc = {'high' if range_bit else '0'}")
+    for bit in range(TRIM_BITS):
+        level = "high" if code >> bit & 1 else "0"
+        lines.append(f"alter vt{bit} dc = {level}")
+    lines.append("op")
+    lines.append(
+        f'echo "point temp={temp:g} range={range_bit} code={code} vr=$&v(xdut.vr)'
+        + "".join(f" i{output}=$&i(vm{output})" for output in range(OUTPUT_COUNT))
+        + '"'
+    )
+    lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def write_deck(path, points, header, netlist):
+    trim_pins = "\n".join(
+        f"VT{bit} t{bit}s 0 0\nRT{bit} t{bit}s t{bit} 1k" for bit in range(TRIM_BITS)
+    )
+    text = DECK.format(
+        header=header,
+        netlist=netlist,
+        top=TOP,
+        load=LOAD,
+        trim_pins=trim_pins,
+        points="\n\n".join(point_block(*point) for point in points),
+    )
+    Path(path).write_text(text, encoding="utf-8")
+
+
+def parse_points(text, expected):
+    """Return {(temp, range, code): Point} for exactly the expected points of an ngspice log."""
+    wanted = {key(*point) for point in expected}
+    points = {}
+    temps = []
+    transient = False
+
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = TEMP_LINE.search(line)
+        if match:
+            temps.append(float(match.group(1)))
+            continue
+        if "transient op" in line.lower():
+            transient = True
+            continue
+        if not line.startswith("point"):
+            continue
+
+        # Parse one point line
+        match = POINT_LINE.fullmatch(line.strip())
+        if match is None:
+            raise PointError(f"line {number}: cannot parse {line.strip()!r}")
+        temp, range_bit, code, vr = match.group(1, 2, 3, 4)
+        name = key(float(temp), range_bit, code)
+        if name not in wanted:
+            raise PointError(f"line {number}: point {name} was not asked for")
+        if name in points:
+            raise PointError(f"line {number}: point {name} is given twice")
+
+        # Require exactly one analysis at the point's temperature
+        if len(temps) != 1:
+            raise PointError(f"line {number}: point {name} follows {len(temps)} analyses, not one")
+        if abs(temps[0] - name[0]) > 1e-6:
+            raise PointError(f"line {number}: point {name} ran at {temps[0]:g} C")
+
+        currents = tuple(float(match.group(5 + output)) for output in range(OUTPUT_COUNT))
+        points[name] = Point(float(vr), currents, transient)
+        temps = []
+        transient = False
+
+    missing = sorted(wanted - points.keys())
+    if missing:
+        raise PointError(f"{len(missing)} points missing, first {missing[0]}")
+    return points
+
+
+def check_live(points):
+    dead = [name for name, point in points.items() if abs(point.vr - VREF) > LIVE_WINDOW]
+    if dead:
+        worst = points[dead[0]].vr
+        raise PointError(
+            f"{len(dead)} points off the live state, first {dead[0]} with VR {worst:.4f} V"
+        )
+
+
+def run_ngspice(deck, log):
+    for tool in ("ngspice", "stdbuf"):
+        if shutil.which(tool) is None:
+            raise PointError(f"{tool} not found")
+
+    # Line-buffer stdout so that the solver notes on stderr stay next to their point
+    with open(log, "w", encoding="utf-8") as output:
+        result = subprocess.run(
+            ["stdbuf", "-oL", "ngspice", "-b", str(deck)],
+            cwd=Path(deck).parent,
+            stdout=output,
+            stderr=subprocess.STDOUT,
+            check=False,
+        )
+    text = Path(log).read_text(encoding="utf-8", errors="replace")
+    if result.returncode != 0:
+        raise PointError(f"ngspice exited with {result.returncode}, see {log}")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        raise PointError(f"ngspice: {errors[0]} (see {log})")
+    return text
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise PointError(f"{name} is not set")
+    return value
+
+
+def solve(points, name):
+    """Solve the operating points (temp, range, code) in one ngspice session."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    write_deck(deck, points, header, netlist)
+    text = run_ngspice(deck, log)
+    solved = parse_points(text, points)
+
+    # Report fallbacks and then hold every point to the live state
+    for (temp, range_bit, code), point in sorted(solved.items()):
+        if point.transient:
+            print(
+                f"note: {temp:g} C, range {range_bit}, code {code} fell back to a transient op "
+                f"(VR {point.vr:.4f} V)"
+            )
+    check_live(solved)
+    return solved

@@ -1,0 +1,74 @@
+* Output matching at trim code 16
+
+.include ../ip/bias_distributor.spice
+.include adc_load.spice
+
+* supply and pins through real source impedance, DC
+VDD vdd 0 {vdd}
+VREFS vrefs 0 1.2
+RREF vrefs vref 10k
+RPD pd 0 1k
+VRANGE ranges 0 0
+RRANGE ranges range 1k
+VT4 t4s 0 {vdd}
+RT4 t4s t4 1k
+RT0 t0 0 1k
+RT1 t1 0 1k
+RT2 t2 0 1k
+RT3 t3 0 1k
+
+XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
+
+* ADC bias-mirror loads through ammeters
+XL0 ld0 vdd adc_load
+XL1 ld1 vdd adc_load
+XL2 ld2 vdd adc_load
+XL3 ld3 vdd adc_load
+VM0 ld0 out0 0
+VM1 ld1 out1 0
+VM2 ld2 out2 0
+VM3 ld3 out3 0
+
+.save v(xdut.vr) i(vm0) i(vm1) i(vm2) i(vm3)
+
+.control
+* 10 uA range
+op
+let currents = vector(4)
+let currents[0] = i(vm0)
+let currents[1] = i(vm1)
+let currents[2] = i(vm2)
+let currents[3] = i(vm3)
+let average = mean(currents)
+let pair_lo_pct = 100 * (currents[0] - currents[3]) / average
+let offset_lo_pct = 100 * (vecmax(currents) - vecmin(currents)) / average
+
+* Print only from the live state, so that a dead point leaves the figures missing
+let vr_lo = v(xdut.vr)
+if abs(vr_lo - 1.2) < 0.01
+  print pair_lo_pct offset_lo_pct
+else
+  echo "10 uA range off the live state, VR $&vr_lo V"
+end
+
+* 40 uA range
+let high = @vdd[dc]
+alter vrange dc = high
+op
+let currents = vector(4)
+let currents[0] = i(vm0)
+let currents[1] = i(vm1)
+let currents[2] = i(vm2)
+let currents[3] = i(vm3)
+let average = mean(currents)
+let pair_hi_pct = 100 * (currents[0] - currents[3]) / average
+let offset_hi_pct = 100 * (vecmax(currents) - vecmin(currents)) / average
+
+let vr_hi = v(xdut.vr)
+if abs(vr_hi - 1.2) < 0.01
+  print pair_hi_pct offset_hi_pct
+else
+  echo "40 uA range off the live state, VR $&vr_hi V"
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+Design notes
+============
+
+These notes record the failures met while the first cut of the distributor
+was brought up, each with its cause and its fix.
+
+Operating point fails at the ss corner
+--------------------------------------
+
+The whole circuit had no operating point at ss, at any temperature, while tt
+and ff converged. Every node came out as NaN, also with the supply at 0 V.
+Removing blocks one at a time pointed to the start-up pull-down of vi_stage,
+and a one-device deck showed the cause: nfet_01v8 with w=0.42 l=20 returns NaN
+at V_DS = 0 in the ss corner of the kit. Widths of 0.5 um and lengths of 15 um
+or less are clean. The pull-down now uses 0.5/20 devices, and no device of the
+project uses 0.42/20.
+
+Start-up detector fooled by an unbiased cascode
+-----------------------------------------------
+
+The first start-up branch sensed I_R with a plain PMOS copy on VGP. In a
+supply ramp at tt and at ss_cold the circuit settled with VR at 0 V and VGP
+near 0.45 V: the copy saw a low gate and reported current, but VCP was still
+near the supply, so every cascode was off and no current flowed. The detector
+is now a full stack (main device on VGP, cascode on VCP), so it reports only
+current that really flows.
+
+No start-up after power-down release
+------------------------------------
+
+With PD held through the supply ramp and then released, the function bench
+showed VR near 0 V after 80 us while the start-up branch injected into VBN.
+The OTA could not pull VGP down, because its NMOS cascode gate VCN2 came from a
+replica fed by a copy of I_R, which was zero while VGP sat at the supply. The
+VCN2 replica is now fed from the OTA's own VBP, which comes up with the
+start-up current. The ramp with PD low had hidden this, because VGP then starts
+from 0 V.
+
+Start-up injector on at ff_hot
+------------------------------
+
+At ff, 1.98 V and 125 C, the weak pull-down of the start-up node was as strong
+as the 14-unit detector, and the node settled at 1.08 V, which left the
+injector partly on and added current to the OTA bias. The pull-down is now four
+0.5/20 devices in series, and the node sits within 40 mV of the supply at all
+three corners.
+
+DAC switch starved at the bottom of the supply
+----------------------------------------------
+
+The supply bench at ss_cold showed the outputs 3.8 % low at 1.62 V and flat
+from 1.655 V up. The MSB steering switch of trim_dac, an NMOS of 2/0.15 um,
+had only 0.84 V of gate drive above its source at IREF (0.78 V), with body
+effect at -40 C. It took up the headroom of the bit's stack, pushed the main
+device out of saturation and cut the MSB current by 16 %. The steering
+switches now scale with their bit, from 1.25 um for the LSB to 20 um for the
+MSB, and the supply figure at ss_cold fell to 0.02 %.
+
+Slow DC operating points
+------------------------
+
+No operating point of the whole circuit converges by plain Newton iteration.
+At tt and ff, gmin stepping finds it in about a second. At ss_cold both gmin
+and source stepping fail, and ngspice falls back to a transient operating
+point. Every DC bench therefore checks that VR sits within 10 mV of VREF
+before it prints a figure, and the compliance and supply benches sweep with
+slow transient ramps, which gave the same figures as DC points at tt. The
+cause is not yet found; each block converges alone.

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of the distributor was reviewed before any circuit was drawn, and the
+findings below were fixed in the plan. A second set of cases was worked through
+the plan later, and those that held are listed after the first table. Each row
+names the bench figure or row that shows the case in every sign-off run.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A PMOS copy cannot have its drain held at VR. At ss and -40 C a
+       pfet_01v8 at 10 to 12 uA needs V_SG of 1.15 to 1.29 V, so a cascode
+       gate referred to VR would sit at or below ground, the copies fall into
+       triode and the supply and function rows fail.
+     - high
+     - The pass device and every copy are identical cascoded stacks whose
+       cascode gate VCP comes from a VDD-referenced replica. The OTA output
+       gets low-voltage NMOS cascodes so that it reaches about 0.3 V.
+     - supply row at every corner; the function bench prints margin_pass and
+       margin_copy (V_SD - V_SD,sat of the pass main device and one DAC copy)
+   * - 2
+     - A pfet_01v8 diode as the ADC bias-mirror load pulls a 40 uA output to
+       about 0.37 V at ss_cold, below the 0.55 V window.
+     - medium
+     - The load model is a diode-connected pfet_01v8_lvt (W/L 40/1) with
+       2 pF. The output window is stated as an interface requirement.
+     - the function bench prints vout_lo and vout_hi at every corner
+   * - 3
+     - At 10 MOhm per unit, the 0.87 V compliance swing alone moves either
+       range by 0.87 %, which leaves 0.13 % for the knee at 0.55 V.
+     - high
+     - At least 50 MOhm per unit at ss_cold, with VCN from a replica that
+       keeps the mirror device above V_DS,sat.
+     - compliance row; the compliance bench prints rout_mohm at 0.55 V
+   * - 4
+     - The mismatch estimate used gm/ID 9 and 100 um2. With gm/ID near
+       11 /V at -40 C, sigma reaches 0.50 to 0.54 %, so a 30-sample estimate
+       reads above 0.6 % with a chance of 6 to 18 %.
+     - medium
+     - Units of 200 um2 in two halves of 10/10 um, biased near gm/ID 11 at
+       -40 C.
+     - mismatch_lo and mismatch_hi at tt, ss_cold and ff_hot
+   * - 5
+     - The trim budget used the nominal LSB. At ss with low-resistance
+       passives one code is 1.75 % of the target, and the stack reached
+       2.26 %.
+     - high
+     - Budget at that corner, MSB built from 16 LSB unit fingers, and the
+       routine reads the four outputs summed.
+     - trim_lo and trim_hi; the trim bench prints dac_error_lsb
+   * - 6
+     - The R_SET spread left out the poly-width shift of the ss and ff
+       libraries, and a 0.35 um resistor put the untrimmed error at
+       +24.8 %.
+     - medium
+     - R_SET is 2.85 um wide, and the untrimmed row at every corner is held
+       to the trim reach of 30 %.
+     - function_corners; trim_span_down and trim_span_up
+   * - 7
+     - Transient mismatch and code sweeps needed about 70 CPU-minutes.
+     - medium
+     - Mismatch, trim and drift are DC benches that change range and code
+       inside one ngspice session.
+     - the time of one whole sign-off run, recorded in the README
+   * - 8
+     - A 1x to 4x change charged the switched mirror gates from VGN and
+       pulled it below threshold for about 1 us.
+     - medium
+     - The mirror gates stay on VGN, the switched units are turned off at
+       their cascode gates, and the OTA tail has its own diode.
+     - range_settle (stretch); the function bench changes range in the run
+   * - 9
+     - The right-half-plane zero of the Miller capacitor falls to 2 to 3 f_u
+       at ss_cold, and R_SET's own capacitance sits at VR.
+     - medium
+     - A nulling resistor of res_high_po in series with the MIM capacitor.
+       The loop bench keeps the kit resistor's capacitance.
+     - phase_margin_lo and phase_margin_hi at every corner
+   * - 10
+     - The temperature coefficient of res_high_po alone moves the trimmed
+       current by +2.9 % at -40 C and -5.8 % at 125 C.
+     - low
+     - The drift row stays a printed stretch row.
+     - drift (stretch)
+   * - 11
+     - A start-up estimate of under 5 us was optimistic.
+     - low
+     - Budget of 12 us against the 20 us limit.
+     - startup_ramp and startup_pd
+   * - 12
+     - A steered DAC draws 84 units (1.2175 I_R) at every code.
+     - low
+     - Quiescent budget of about 37 uA.
+     - quiescent
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At ss_cold, a pass switch cannot carry VCN (about 1.1 V) to the
+       switched cascode gates, so the 40 uA range would start late.
+     - high
+     - The switched cascode gates have their own VCN replica in
+       range_switch, fed by a 14-unit copy of I_R through a PMOS switch at
+       the supply side and clamped to VSS when the range is low. No switch
+       sits in the gate line.
+     - startup bench in both ranges (ramp_us, pd_us printed for each), the
+       project row range_reached
+   * - 14
+     - A fixed source-strap difference between outputs shifts one output on
+       every chip, and the sigma of (I0 - I3) removes it.
+     - medium
+     - The schematic carries an estimated strap resistance for every
+       half-device, and the project rows offset_lo and offset_hi limit the
+       largest difference between any two outputs on nominal models. The
+       strap resistance of the drawn array comes with the layout.
+     - offset_lo, offset_hi
+   * - 15
+     - A block that ignores power-down passes every row, because its outputs
+       are already settled when PD is released.
+     - medium
+     - The startup bench holds PD until settled and measures the outputs
+       there.
+     - the project row pd_outputs_off
