@@ -2,8 +2,8 @@
 .subckt trim_dac VDD VSS VGP VCP IREF B0 B1 B2 B3 B4 BB0 BB1 BB2 BB3 BB4 ENB
 
 * base, 53 units always to IREF, so code 0 gives 53/69 = 0.768 of code 16
-XMBASE NBASE VGP VDD VDD sky130_fd_pr__pfet_01v8 w=79.5 l=1 nf=53 ad=23 as=23 pd=140 ps=140
-XMBASEC IREF VCP NBASE VDD sky130_fd_pr__pfet_01v8 w=79.5 l=0.5 nf=53 ad=23 as=23 pd=140 ps=140
+XMBASE NBASE VGP VDD VDD sky130_fd_pr__pfet_01v8 w=79.5 l=1 nf=53 ad=23 as=23 pd=140 ps=140 $ 53 fingers of the 1.5/1 unit
+XMBASEC IREF VCP NBASE VDD sky130_fd_pr__pfet_01v8 w=79.5 l=0.5 nf=53 ad=23 as=23 pd=140 ps=140 $ 53 fingers of the 1.5/0.5 cascode
 
 * steering switches scale with the bit, so the MSB still conducts with 0.84 V of gate drive at ss, 1.62 V and -40 C
 
@@ -31,15 +31,19 @@ XMU3C D3 VCP N3 VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=8 ad=3.5 as=3.5 pd=24 
 XMS3 D3 B3 IREF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS3B D3 BB3 DUMP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* bit 4, the MSB, sixteen LSB units
+* bit 4, the MSB, sixteen fingers of the LSB unit
 XMU4 N4 VGP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=16 ad=7 as=7 pd=48 ps=48
 XMU4C D4 VCP N4 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=16 ad=7 as=7 pd=48 ps=48
 XMS4 D4 B4 IREF VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMS4B D4 BB4 DUMP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * dump diode, sized like a mirror half so unselected bits sit near VGN
-XMDUMP DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=3 as=3 pd=21 ps=21
+XMDUMP DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=3 as=3 pd=21 ps=21 $ a mirror half, so the dump node sits near VGN
 
 * power-down clamp on the mirror gate
-XMROFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMROFF IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ discharges the mirror gates in power-down
+
+* wire load estimates
+CWIREF IREF VSS 100f
+CWDUMP DUMP VSS 50f
 .ends trim_dac
