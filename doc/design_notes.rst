@@ -66,3 +66,16 @@ point. Every DC bench therefore checks that VR sits within 10 mV of VREF
 before it prints a figure, and the compliance and supply benches sweep with
 slow transient ramps, which gave the same figures as DC points at tt. The
 cause is not yet found; each block converges alone.
+
+Inner loop of the self-biased OTA
+---------------------------------
+
+The OTA takes its bias from a copy of I_R on its own output, VGP. The loop
+bench, with the main loop broken at the OTA input, showed a DC loop gain of
+62 dB with a phase of -180 degrees at ff_hot, against 98 dB at tt. With the
+bias port held at its operating point the gain at ff_hot is +76 dB, so the
+bias path forms an inner positive loop with a gain of about 6 there. The
+closed loop is stable at every corner (68 degrees of margin or more, and
+clean transients), but the OTA alone, with the main loop open, would latch.
+The loop bench reads the margin at the unity-gain crossing and wraps the phase
+into plus or minus 180 degrees so that this case reads correctly.
