@@ -88,7 +88,11 @@ if vr_error_lo_mv < 10 & vr_error_hi_mv < 10
   if vecmin(tran2.rout) < rout_mohm
     let rout_mohm = vecmin(tran2.rout)
   end
-  print shift_pct rout_mohm
+
+  * resistance of one unit, the 40 uA outputs having four in parallel
+  let rout_unit_lo_mohm = vecmin(tran1.rout)
+  let rout_unit_hi_mohm = 4 * vecmin(tran2.rout)
+  print shift_pct rout_mohm rout_unit_lo_mohm rout_unit_hi_mohm
 else
   echo "ERROR: VR is more than 10 mV off 1.2 V, so the loop is not running"
   quit 1

@@ -47,8 +47,12 @@ meas tran ihi1 avg i(vm1) from=95u to=100u
 meas tran ihi2 avg i(vm2) from=95u to=100u
 meas tran ihi3 avg i(vm3) from=95u to=100u
 meas tran vout_lo0 avg v(out0) from=55u to=60u
+meas tran vout_lo1 avg v(out1) from=55u to=60u
+meas tran vout_lo2 avg v(out2) from=55u to=60u
 meas tran vout_lo3 avg v(out3) from=55u to=60u
 meas tran vout_hi0 avg v(out0) from=95u to=100u
+meas tran vout_hi1 avg v(out1) from=95u to=100u
+meas tran vout_hi2 avg v(out2) from=95u to=100u
 meas tran vout_hi3 avg v(out3) from=95u to=100u
 meas tran vdd_final avg v(vdd) from=95u to=100u
 meas tran vnp_final avg v(xdut.xvi.np) from=95u to=100u

@@ -20,6 +20,7 @@ RT3 t3 0 1k
 
 * top-level wiring, loop broken between VR and the OTA input
 * The test source is 0 V at DC, so the operating point is the closed loop's own.
+* same wiring as ip/bias_distributor.spice; change both together
 XDUT_CTRL vdd 0 pd range t0 t1 t2 t3 t4 en enb rng rngb b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 bias_ctrl
 XDUT_OTA vdd 0 inp vref vgp vgp vcp vcn2 vbn vbp enb ota_fc
 XDUT_VI vdd 0 vgp vcp vr vbn en enb vi_stage

@@ -39,7 +39,8 @@ names the bench figure or row that shows the case in every sign-off run.
      - high
      - At least 50 MOhm per unit at ss_cold, with VCN from a replica that
        keeps the mirror device above V_DS,sat.
-     - compliance row; the compliance bench prints rout_mohm at 0.55 V
+     - compliance row; the compliance bench prints the resistance of one unit
+       at 0.55 V in each range (rout_unit_lo_mohm, rout_unit_hi_mohm)
    * - 4
      - The mismatch estimate used gm/ID 9 and 100 um2. With gm/ID near
        11 /V at -40 C, sigma reaches 0.50 to 0.54 %, so a 30-sample estimate
