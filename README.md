@@ -61,8 +61,8 @@ transistor-level blocks, the kit's resistors and capacitors, estimated wire
 loads and equal source straps in the mirror array. None comes from an
 extracted layout or from the model, which are not built yet. The table was
 typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml` on commit 2768017, whose circuits, benches and
-configuration are unchanged since. That run took 3 minutes 35 seconds on 8
+signoff/bias_distributor.toml` on commit 8a1a60e, whose circuits, benches and
+configuration are unchanged since. That run took 3 minutes 27 seconds on 8
 cores (25 CPU-minutes, within the budget of 60) and ended SIGNOFF OPEN: every
 row that is built is met, and the rows of the model, the logic bench and the
 logic flow stand in signoff/pending. Each cell is the worst figure at that
