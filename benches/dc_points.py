@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "bias_distributor.spice"
-LOAD = ROOT / "benches" / "adc_load.spice"
+LOAD = ROOT / "benches" / "output_loads.spice"
 
 VREF = 1.2
 LIVE_WINDOW = 0.010
@@ -31,7 +31,6 @@ DECK = """\
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
-.include "{load}"
 
 * supply, reference and pins through their source resistance
 VDD vdd 0 {{vdd}}
@@ -44,14 +43,7 @@ RRANGE ranges range 1k
 XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 
 * ADC bias-mirror loads through ammeters
-XL0 ld0 vdd adc_load
-XL1 ld1 vdd adc_load
-XL2 ld2 vdd adc_load
-XL3 ld3 vdd adc_load
-VM0 ld0 out0 0
-VM1 ld1 out1 0
-VM2 ld2 out2 0
-VM3 ld3 out3 0
+.include "{load}"
 
 .save v(xdut.vr) i(vm0) i(vm1) i(vm2) i(vm3)
 

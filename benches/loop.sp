@@ -1,6 +1,5 @@
 * V-to-I loop gain, both ranges
 
-.include adc_load.spice
 
 .param range_level=0
 
@@ -31,14 +30,7 @@ XDUT_MA 0 vgn vcn vcns out0 out1 out2 out3 mirror_array
 VLOOP inp vr dc 0 ac 1
 
 * ADC bias-mirror loads through ammeters
-XL0 ld0 vdd adc_load
-XL1 ld1 vdd adc_load
-XL2 ld2 vdd adc_load
-XL3 ld3 vdd adc_load
-VM0 ld0 out0 0
-VM1 ld1 out1 0
-VM2 ld2 out2 0
-VM3 ld3 out3 0
+.include output_loads.spice
 
 .save v(inp) v(vr) v(vgp) v(vcns) i(vm0)
 

@@ -1,7 +1,6 @@
 * Quiescent current in the 40 uA range at trim code 16
 
 .include ../ip/bias_distributor.spice
-.include adc_load.spice
 
 * supply ramp and pins through real source impedance
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -21,14 +20,7 @@ RT3 t3 0 1k
 XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 
 * ADC bias-mirror loads on the same supply, through ammeters
-XL0 ld0 vdd adc_load
-XL1 ld1 vdd adc_load
-XL2 ld2 vdd adc_load
-XL3 ld3 vdd adc_load
-VM0 ld0 out0 0
-VM1 ld1 out1 0
-VM2 ld2 out2 0
-VM3 ld3 out3 0
+.include output_loads.spice
 
 .save v(vdd) i(vdd) i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr)
 .tran 20n 60u

@@ -1,7 +1,6 @@
 * Output settling after a range change
 
 .include ../ip/bias_distributor.spice
-.include adc_load.spice
 
 * supply ramp, RANGE high from 24 to 40 us
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -20,14 +19,7 @@ RT3 t3 0 1k
 XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 
 * ADC bias-mirror loads through ammeters
-XL0 ld0 vdd adc_load
-XL1 ld1 vdd adc_load
-XL2 ld2 vdd adc_load
-XL3 ld3 vdd adc_load
-VM0 ld0 out0 0
-VM1 ld1 out1 0
-VM2 ld2 out2 0
-VM3 ld3 out3 0
+.include output_loads.spice
 
 .save v(vdd) v(range) i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.vr) v(xdut.vcns)
 * Integrate with Gear, because the trapezoidal rule rings point to point on the
