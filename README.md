@@ -61,9 +61,9 @@ transistor-level blocks, the kit's resistors and capacitors, estimated wire
 loads and equal source straps in the mirror array. None comes from an
 extracted layout or from the model, which are not built yet. The table was
 typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml` on commit 8a1a60e, whose circuits, benches and
-configuration are unchanged since. That run took 3 minutes 27 seconds on 8
-cores (25 CPU-minutes, within the budget of 60) and ended SIGNOFF OPEN: every
+signoff/bias_distributor.toml` inside the CI run of commit 14f064a, on a clean
+clone. That run of .ci/run took 3 minutes 31 seconds on 8 cores (24
+CPU-minutes, within the budget of 60) and ended SIGNOFF OPEN: every
 row that is built is met, and the rows of the model, the logic bench and the
 logic flow stand in signoff/pending. Each cell is the worst figure at that
 corner, and a dash marks a row that the specification holds at fewer corners.
