@@ -23,6 +23,7 @@ POINT_LINE = re.compile(
     + "".join(rf" i{output}=({NUMBER})" for output in range(OUTPUT_COUNT))
 )
 TEMP_LINE = re.compile(rf"Doing analysis at TEMP = ({NUMBER}) and TNOM = {NUMBER}")
+SETTLED_LINE = "settled"
 ERROR_LINE = re.compile(r"\s*error\b", re.IGNORECASE)
 
 Point = namedtuple("Point", "vr currents transient")
@@ -50,6 +51,7 @@ XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 .include "{live}"
 
 .save v(xdut.vr) i(vm0) i(vm1) i(vm2) i(vm3)
+.save {seeds}
 
 .control
 let high = @vdd[dc]
@@ -59,20 +61,57 @@ let high = @vdd[dc]
 """
 
 
+# Nodes of live_state.spice, each seeded through the parameter seed_NODE
+SEED_NODES = {
+    "": ("vgp", "vcp", "vbp", "vr", "vbn", "vcn", "vcn2", "vgn", "vcns"),
+    "xota.": ("f1", "f2", "nb1", "np1", "o1", "tail", "s1", "s2"),
+    "xrs.": ("nsw", "nr1", "ys"),
+}
+# 10 us from zero covers the start-up at every corner; 200 ns steps are enough for a seed
+SETTLE_TRAN = "tran 200n 10u uic"
+
+
 class PointError(Exception):
     pass
+
+
+def seed_vectors(prefix="xdut."):
+    return [f"v({prefix}{inner}{node})" for inner, nodes in SEED_NODES.items() for node in nodes]
+
+
+def settle_block(prefix="xdut."):
+    """Start up from zero with the present sources and seed Newton with the state reached."""
+    lines = ["* start-up from zero, whose end state seeds Newton", SETTLE_TRAN]
+    for inner, nodes in SEED_NODES.items():
+        vector = f"v({prefix}{inner}$node)"
+        lines.append(f"foreach node {' '.join(nodes)}")
+        lines.append(f"  let seed = {vector}[length({vector}) - 1]")
+        lines.append("  alterparam seed_$node = $&seed")
+        lines.append("end")
+    # reset takes the new seeds and drops every alter and the temperature option
+    lines.append("reset")
+    lines.append(f'echo "{SETTLED_LINE}"')
+    return "\n".join(lines)
 
 
 def key(temp, range_bit, code):
     return (float(f"{temp:g}"), int(range_bit), int(code))
 
 
-def point_block(temp, range_bit, code):
-    lines = [f"* temp {temp:g} range {range_bit} code {code}", f"option temp = {temp:g}"]
-    lines.append(f"alter vrange dc = {'high' if range_bit else '0'}")
+def state_lines(temp, range_bit, code):
+    lines = [f"option temp = {temp:g}", f"alter vrange dc = {'high' if range_bit else '0'}"]
     for bit in range(TRIM_BITS):
         level = "high" if code >> bit & 1 else "0"
         lines.append(f"alter vt{bit} dc = {level}")
+    return lines
+
+
+def point_block(temp, range_bit, code, settle=False):
+    """Solve one point; with settle, first seed Newton from a start-up at the point's own state."""
+    lines = [f"* temp {temp:g} range {range_bit} code {code}"]
+    if settle:
+        lines += state_lines(temp, range_bit, code) + [settle_block()]
+    lines += state_lines(temp, range_bit, code)
     lines.append("op")
     lines.append(
         f'echo "point temp={temp:g} range={range_bit} code={code} vr=$&v(xdut.vr)'
@@ -83,7 +122,17 @@ def point_block(temp, range_bit, code):
     return "\n".join(lines)
 
 
-def write_deck(path, points, header, netlist):
+def settled_blocks(points, every=False):
+    """Point blocks, each (temp, range) seeded by a start-up when it first comes, or every point."""
+    blocks, seeded = [], set()
+    for temp, range_bit, code in points:
+        settle = every or (temp, range_bit) not in seeded
+        seeded.add((temp, range_bit))
+        blocks.append(point_block(temp, range_bit, code, settle))
+    return blocks
+
+
+def write_deck(path, points, header, netlist, every=False):
     trim_pins = "\n".join(
         f"VT{bit} t{bit}s 0 0\nRT{bit} t{bit}s t{bit} 1k" for bit in range(TRIM_BITS)
     )
@@ -94,7 +143,8 @@ def write_deck(path, points, header, netlist):
         load=LOAD,
         live=LIVE,
         trim_pins=trim_pins,
-        points="\n\n".join(point_block(*point) for point in points),
+        seeds=" ".join(seed_vectors()),
+        points="\n\n".join(settled_blocks(points, every)),
     )
     Path(path).write_text(text, encoding="utf-8")
 
@@ -113,6 +163,11 @@ def parse_points(text, expected):
             continue
         if "transient op" in line.lower():
             transient = True
+            continue
+        if line.strip() == SETTLED_LINE:
+            # The start-up transient and the reset before the point are not its analysis
+            temps = []
+            transient = False
             continue
         if not line.startswith("point"):
             continue
@@ -184,19 +239,27 @@ def environment(name):
     return value
 
 
-def solve(points, name):
-    """Solve the operating points (temp, range, code) in one ngspice session."""
+def solve_once(points, name, every=False):
     folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    write_deck(deck, points, header, netlist)
-    text = run_ngspice(deck, log)
-    solved = parse_points(text, points)
+    write_deck(deck, points, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), every)
+    return parse_points(run_ngspice(deck, log), points)
 
-    # Report fallbacks and then hold every point to the live state
+
+def solve(points, name):
+    """Solve the operating points (temp, range, code), each (temp, range) seeded by a start-up.
+
+    A point that still falls back to ngspice's transient op is solved again from a start-up at its
+    own state, because a transient-op point can be accepted with KCL broken.
+    """
+    solved = solve_once(points, name)
+    retry = [point for point in points if solved[key(*point)].transient]
+    if retry:
+        print(f"note: {len(retry)} points fell back to a transient op; solving them from their own start-up")
+        solved.update(solve_once(retry, f"{name}_retry", every=True))
+
+    # Report what still fell back and then hold every point to the live state
     for (temp, range_bit, code), point in sorted(solved.items()):
         if point.transient:
             print(

@@ -1,5 +1,36 @@
 * Live operating point of the bias nodes
-* Newton starts from these tt values, referred to the supply on the PMOS side, because from the
-* zero state every DC point of the whole circuit needs gmin stepping. Every DC bench still checks VR.
-.nodeset v(xdut.vgp)={vdd-0.958} v(xdut.vcp)={vdd-1.110} v(xdut.vbp)={vdd-0.952}
-.nodeset v(xdut.vr)=1.2 v(xdut.vbn)=0.666 v(xdut.vcn)=0.954 v(xdut.vcn2)=0.768 v(xdut.vgn)=0.70
+* Newton starts from these seeds. A DC bench first lets the circuit start up from zero in a short
+* transient and sets each seed to the state reached (alterparam, then reset), because the basin of
+* plain Newton is narrow: a PMOS gate seed 20 mV above the solution ends in gmin stepping or in
+* ngspice's transient op, and a transient-op point can be accepted with KCL broken. The defaults are
+* the tt values, referred to the supply on the PMOS side. Every DC bench still checks VR.
+* One node a line, because ngspice refuses a line that names a node missing from the deck.
+.param seed_vgp={vdd-0.958} seed_vcp={vdd-1.110} seed_vbp={vdd-0.952} seed_vr=1.2
+.param seed_vbn=0.666 seed_vcn=0.954 seed_vcn2=0.768 seed_vgn=0.70 seed_vcns=0
+.param seed_f1={vdd-0.199} seed_f2={vdd-0.198} seed_nb1={vdd-0.185} seed_np1={vdd-0.188}
+.param seed_o1=0.607 seed_tail=0.539 seed_s1=0.160 seed_s2=0.162
+.param seed_nsw={vdd-0.428} seed_nr1={vdd-0.605} seed_ys=0
+
+* bias nodes
+.nodeset v(xdut.vgp)={seed_vgp}
+.nodeset v(xdut.vcp)={seed_vcp}
+.nodeset v(xdut.vbp)={seed_vbp}
+.nodeset v(xdut.vr)={seed_vr}
+.nodeset v(xdut.vbn)={seed_vbn}
+.nodeset v(xdut.vcn)={seed_vcn}
+.nodeset v(xdut.vcn2)={seed_vcn2}
+.nodeset v(xdut.vgn)={seed_vgn}
+.nodeset v(xdut.vcns)={seed_vcns}
+* inside the OTA: the fold nodes, the output mirror and the tail
+.nodeset v(xdut.xota.f1)={seed_f1}
+.nodeset v(xdut.xota.f2)={seed_f2}
+.nodeset v(xdut.xota.nb1)={seed_nb1}
+.nodeset v(xdut.xota.np1)={seed_np1}
+.nodeset v(xdut.xota.o1)={seed_o1}
+.nodeset v(xdut.xota.tail)={seed_tail}
+.nodeset v(xdut.xota.s1)={seed_s1}
+.nodeset v(xdut.xota.s2)={seed_s2}
+* inside the range switch, whose replica nodes are held by leakage in the 10 uA range
+.nodeset v(xdut.xrs.nsw)={seed_nsw}
+.nodeset v(xdut.xrs.nr1)={seed_nr1}
+.nodeset v(xdut.xrs.ys)={seed_ys}

@@ -34,7 +34,23 @@ IPROBE 0 vgp dc 0 ac 0
 * ADC bias-mirror loads through ammeters
 .include output_loads.spice
 
+* Newton seeds, the parameters and nodes of live_state.spice under this deck's names; each range
+* first starts up from zero and seeds Newton with the state reached
+.param seed_vgp={vdd-0.958} seed_vcp={vdd-1.110} seed_vbp={vdd-0.952} seed_vr=1.2
+.param seed_vbn=0.666 seed_vcn=0.954 seed_vcn2=0.768 seed_vgn=0.70 seed_vcns=0
+.param seed_f1={vdd-0.199} seed_f2={vdd-0.198} seed_nb1={vdd-0.185} seed_np1={vdd-0.188}
+.param seed_o1=0.607 seed_tail=0.539 seed_s1=0.160 seed_s2=0.162
+.param seed_nsw={vdd-0.428} seed_nr1={vdd-0.605} seed_ys=0
+.nodeset v(vgp)={seed_vgp} v(vcp)={seed_vcp} v(vbp)={seed_vbp} v(vr)={seed_vr}
+.nodeset v(vbn)={seed_vbn} v(vcn)={seed_vcn} v(vcn2)={seed_vcn2} v(vgn)={seed_vgn}
+.nodeset v(vcns)={seed_vcns}
+.nodeset v(xdut_ota.f1)={seed_f1} v(xdut_ota.f2)={seed_f2} v(xdut_ota.nb1)={seed_nb1}
+.nodeset v(xdut_ota.np1)={seed_np1} v(xdut_ota.o1)={seed_o1} v(xdut_ota.tail)={seed_tail}
+.nodeset v(xdut_ota.s1)={seed_s1} v(xdut_ota.s2)={seed_s2}
+.nodeset v(xdut_rs.nsw)={seed_nsw} v(xdut_rs.nr1)={seed_nr1} v(xdut_rs.ys)={seed_ys}
+
 .save v(vgp) i(vprobe) v(vr) v(vcns) i(vm0)
+.save v(vgp) v(vcp) v(vbp) v(vr) v(vbn) v(vcn) v(vcn2) v(vgn) v(vcns) v(xdut_ota.f1) v(xdut_ota.f2) v(xdut_ota.nb1) v(xdut_ota.np1) v(xdut_ota.o1) v(xdut_ota.tail) v(xdut_ota.s1) v(xdut_ota.s2) v(xdut_rs.nsw) v(xdut_rs.nr1) v(xdut_rs.ys)
 
 .control
 let pm = vector(2)
@@ -45,6 +61,21 @@ let range = 0
 while range lt 2
   * check the live operating point
   alterparam range_level = $&range
+  reset
+  * start-up from zero, whose end state seeds Newton
+  tran 200n 10u uic
+  foreach node vgp vcp vbp vr vbn vcn vcn2 vgn vcns
+    let seed = v($node)[length(v($node)) - 1]
+    alterparam seed_$node = $&seed
+  end
+  foreach node f1 f2 nb1 np1 o1 tail s1 s2
+    let seed = v(xdut_ota.$node)[length(v(xdut_ota.$node)) - 1]
+    alterparam seed_$node = $&seed
+  end
+  foreach node nsw nr1 ys
+    let seed = v(xdut_rs.$node)[length(v(xdut_rs.$node)) - 1]
+    alterparam seed_$node = $&seed
+  end
   reset
   op
   let vr_op = v(vr)

@@ -25,9 +25,25 @@ XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 .include live_state.spice
 
 .save v(xdut.vr) i(vm0) i(vm1) i(vm2) i(vm3)
+.save v(xdut.vgp) v(xdut.vcp) v(xdut.vbp) v(xdut.vr) v(xdut.vbn) v(xdut.vcn) v(xdut.vcn2) v(xdut.vgn) v(xdut.vcns) v(xdut.xota.f1) v(xdut.xota.f2) v(xdut.xota.nb1) v(xdut.xota.np1) v(xdut.xota.o1) v(xdut.xota.tail) v(xdut.xota.s1) v(xdut.xota.s2) v(xdut.xrs.nsw) v(xdut.xrs.nr1) v(xdut.xrs.ys)
 
 .control
-* 10 uA range
+* 10 uA range, Newton seeded by a start-up at this state (the settle lines of benches/dc_points.py)
+* start-up from zero, whose end state seeds Newton
+tran 200n 10u uic
+foreach node vgp vcp vbp vr vbn vcn vcn2 vgn vcns
+  let seed = v(xdut.$node)[length(v(xdut.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+foreach node f1 f2 nb1 np1 o1 tail s1 s2
+  let seed = v(xdut.xota.$node)[length(v(xdut.xota.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+foreach node nsw nr1 ys
+  let seed = v(xdut.xrs.$node)[length(v(xdut.xrs.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+reset
 op
 let currents = vector(4)
 let currents[0] = i(vm0)
@@ -47,6 +63,23 @@ else
 end
 
 * 40 uA range
+let high = @vdd[dc]
+alter vrange dc = high
+* start-up from zero, whose end state seeds Newton
+tran 200n 10u uic
+foreach node vgp vcp vbp vr vbn vcn vcn2 vgn vcns
+  let seed = v(xdut.$node)[length(v(xdut.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+foreach node f1 f2 nb1 np1 o1 tail s1 s2
+  let seed = v(xdut.xota.$node)[length(v(xdut.xota.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+foreach node nsw nr1 ys
+  let seed = v(xdut.xrs.$node)[length(v(xdut.xrs.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+reset
 let high = @vdd[dc]
 alter vrange dc = high
 op

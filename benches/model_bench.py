@@ -20,6 +20,8 @@ from dc_points import (  # noqa: E402
     PointError,
     environment,
     run_ngspice,
+    seed_vectors,
+    settle_block,
 )
 from trim.pick import BASE_UNITS, MID_CODE, TOP_CODE, UNITS_AT_MID  # noqa: E402
 
@@ -33,6 +35,9 @@ TEMPS = (-40.0, 27.0, 125.0)
 # Read I_R from a copy of the R_SET string driven from VR, because the loop's own resistor has
 # no ammeter and devices inside a cell are renumbered.
 RSET_PREFIX = "xrset"
+
+# seed nodes that the V-to-I stage run lacks
+VI_ABSENT = ("vgn)", "vcns)", "xrs.")
 
 # mirror half of mirror_array, the load of the DAC run
 HALF = "sky130_fd_pr__nfet_01v8 w=10 l=10 ad=3 as=3 pd=20.6 ps=20.6"
@@ -115,10 +120,14 @@ def rset_string():
     return "\n".join(copies)
 
 
-def live_seed(prefix):
-    """Return the live-state nodesets for bias nodes under prefix ("xdut." or "")."""
-    text = LIVE.read_text(encoding="utf-8")
-    return text.replace("v(xdut.", f"v({prefix}")
+def live_seed(prefix, absent=()):
+    """Return the live-state seeds for bias nodes under prefix ("xdut." or ""), less absent nodes."""
+    lines = []
+    for line in LIVE.read_text(encoding="utf-8").splitlines():
+        if any(f"v(xdut.{node}" in line for node in absent):
+            continue
+        lines.append(line.replace("v(xdut.", f"v({prefix}"))
+    return "\n".join(lines) + "\n"
 
 
 def echo(name, fields):
@@ -196,7 +205,7 @@ def check_vr(fields, where):
 
 def v_to_i(vdd):
     """I_R at each temperature from the V-to-I stage alone."""
-    body = VI_STAGE.format(vdd=vdd, rset=rset_string()) + live_seed("")
+    body = VI_STAGE.format(vdd=vdd, rset=rset_string()) + live_seed("", VI_ABSENT)
     body += ".save v(vr) i(vmset)\n"
     points = [
         "\n".join([f"option temp = {temp:g}", "op",
@@ -221,7 +230,7 @@ def dac_ratio(vdd, temp):
     body = VI_STAGE.format(vdd=vdd, rset=rset_string()) + bits
     body += "XDAC vdd 0 vgp vcp iref b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 enb trim_dac\n"
     body += f"VMD iref vgn 0\nXMD vgn vgn 0 0 {HALF}\n"
-    body += live_seed("") + ".save v(vr) i(vmset) i(vmd)\n"
+    body += live_seed("", ("vcns)", "xrs.")) + ".save v(vr) i(vmset) i(vmd)\n"
     point = "\n".join([f"option temp = {temp:g}", "op",
                        echo("point_dac", [("vr", "v(vr)"), ("ir", "i(vmset)"), ("iref", "i(vmd)")])])
     (_, fields), = run_deck("model_dac", "trim DAC at code 16", body, [point], vdd)
@@ -236,7 +245,7 @@ def array(vdd, temp, reference):
     body += "XRS vdd 0 vgp vcp vcns rng rngb range_switch\n"
     body += f"IREF vdd iref {reference:.9e}\n"
     body += "XMA 0 iref vcn vcns out0 out1 out2 out3 mirror_array\n"
-    body += FORCED + live_seed("") + ".save v(vr) " + " ".join(f"i(vm{output})" for output in range(OUTPUT_COUNT)) + "\n"
+    body += FORCED + live_seed("", ("vgn)",)) + ".save v(vr) " + " ".join(f"i(vm{output})" for output in range(OUTPUT_COUNT)) + "\n"
     points = []
     for range_bit in (0, 1):
         for vout in (V_LOW, V_MID, vdd - HEADROOM):
@@ -270,7 +279,28 @@ def array(vdd, temp, reference):
 # Whole circuit and model
 
 def whole_points(points, vdd, model, tag):
-    """Solve (temp, range, code, vout) points, with loads when vout is None."""
+    """Solve (temp, range, code, vout) points, with loads when vout is None.
+
+    On the transistors each (temp, range, vout) is seeded by a start-up when it first comes, and a
+    point that still falls back to ngspice's transient op is solved again from a start-up at its own
+    state; one that falls back even then fails the bench, because a transient-op point can be
+    accepted with KCL broken.
+    """
+    currents = whole_run(points, vdd, model, tag, every=False)
+    if model:
+        return [measured for measured, _ in currents]
+    retry = [index for index, (_, transient) in enumerate(currents) if transient]
+    if retry:
+        print(f"note: {len(retry)} points of {tag} fell back to a transient op; solving them from their own start-up")
+        again = whole_run([points[index] for index in retry], vdd, model, f"{tag}_retry", every=True)
+        for index, solved in zip(retry, again):
+            if solved[1]:
+                raise BenchError(f"{tag} at {points[index][:3]} falls back to a transient op from its own start-up")
+            currents[index] = solved
+    return [measured for measured, _ in currents]
+
+
+def whole_run(points, vdd, model, tag, every):
     trim_pins = "\n".join(f"VT{bit} t{bit}s 0 0\nRT{bit} t{bit}s t{bit} 1k" for bit in range(TRIM_BITS))
     if model:
         dut = f"NDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor_model\n{model}"
@@ -285,13 +315,19 @@ def whole_points(points, vdd, model, tag):
         body += f'.include "{LIVE}"\n'
     saved = [f"i(vm{output})" for output in range(OUTPUT_COUNT)] + ([] if model else ["v(xdut.vr)"])
     body += ".save " + " ".join(saved) + "\n"
+    if not model:
+        body += ".save " + " ".join(seed_vectors()) + "\n"
 
-    blocks = []
+    blocks, seeded = [], set()
     for temp, range_bit, code, vout in points:
         lines = [f"option temp = {temp:g}", f"alter vrange dc = {level(range_bit)}"]
         lines += [f"alter vt{bit} dc = {level(code >> bit & 1)}" for bit in range(TRIM_BITS)]
         if vout is not None:
             lines += [f"alter vm{output} dc = {vout:g}" for output in range(OUTPUT_COUNT)]
+        state = lines
+        if not model and (every or (temp, range_bit, vout) not in seeded):
+            seeded.add((temp, range_bit, vout))
+            lines = state + [settle_block()] + state
         fields = [("temp", f"{temp:g}"), ("range", str(range_bit)), ("code", str(code))]
         fields += [(f"i{output}", f"i(vm{output})") for output in range(OUTPUT_COUNT)]
         if not model:
@@ -308,10 +344,9 @@ def whole_points(points, vdd, model, tag):
             raise BenchError(f"{name}: point {point} printed out of order")
         if not model:
             check_vr(fields, f"{name} at {point}")
-        if fields["transient"]:
-            print(f"note: {name} at {point[:3]} fell back to a transient op")
         sign = 1 if loaded else -1
-        currents.append([sign * fields[f"i{output}"] for output in range(OUTPUT_COUNT)])
+        measured = [sign * fields[f"i{output}"] for output in range(OUTPUT_COUNT)]
+        currents.append((measured, bool(fields["transient"])))
     return currents
 
 

@@ -165,15 +165,17 @@ Newton confirms from the full transient state. The kit's transistors were ruled
 out as well. Every geometry of the design is smooth through V_DS = 0 at
 ss_cold.
 
-Nodesets do not help at ss_cold. From the exact ss_cold state of the eight
-bias nodes, Newton needs 229 iterations, more than the default limit of 100,
-and most of them go to the dump nodes of trim_dac. With VGP, VCP and VBP 20 mV
-off, it no longer converges at all. A bias for the tail from outside the
-self-bias loop would remove the cause. It changes the OTA and every loop
-figure and is not built yet, so the item stays open in the pending list.
+Fixed nodesets do not help at ss_cold. An early try from the ss_cold state of
+the eight bias nodes needed 229 Newton iterations, more than the default limit
+of 100, most of them on the dump nodes of trim_dac, and with VGP, VCP and VBP
+20 mV off it did not converge at all; the next sections give the basin and
+the seeds that do converge. A bias for the tail from outside the self-bias
+loop was considered and not built: the specification biases the OTA from the
+block's own mirror, and the start-up seeds below reach the operating point
+without it.
 
-The mismatch testbench and the trim and drift searches still seed Newton with
-the live state of the eight bias nodes at their tt values, referred to the
+At first the mismatch testbench and the trim and drift searches seeded Newton
+with the live state of the eight bias nodes at their tt values, referred to the
 supply on the PMOS side. That does not touch the fallback at ss_cold, but it
 removes gmin stepping at tt and at every process corner at 27 C and 1.8 V,
 where plain Newton now converges. A trim search then takes about 1.5 minutes
@@ -195,15 +197,64 @@ mirror gate within 0.1 mV and the outputs within 5 uV, while the ammeter current
 the body nodes of the load devices sit 0.09 mV above VDD in the low one. The
 low reading is therefore a point that ngspice accepted without Kirchhoff's
 current law holding, not a second state of the circuit, and a VR check alone
-does not catch it. The row model_temp stays missed at ss_cold and is listed
-in the pending list until the model bench reaches that point by a converged
-path. The temperature sweep does so, but it needs gmin stepping at every
-step and takes about 8 minutes a corner.
+does not catch it. A temperature sweep reaches the point by a converged
+path, but it needs gmin stepping at every step and takes about 8 minutes a
+corner. The fix, a start-up transient that seeds Newton, is in the next
+section.
 
 Note that the transient operating point leaves the range-switch nodes NSW and
 NR1 unsettled in the 10 uA range, by about 80 mV at ss_cold. With the copy's
 supply switch off they are held only by leakage. Nothing reads them in that
 range.
+
+Operating points seeded by a start-up
+-------------------------------------
+
+The basin of plain Newton iteration is narrow and lopsided. At ss_cold, with
+every other seed at its exact value, Newton converges with the seeds of VGP,
+VCP and VBP from 50 mV below their solution to just under it, and falls back to
+the transient operating point from 20 mV above it, where the PMOS copies carry
+too little current and the iteration heads for the zero-current state. At
+125 C and at ff, -40 C and 1.98 V the nodes inside the OTA (fold nodes, output
+mirror, tail) and the leakage-held replica nodes of the range switch must be
+seeded as well. No fixed seed holds over the process corners, because the PMOS
+gate sits 0.75 V below the supply at ff_hot and 1.10 V below it at ss_cold.
+
+ngspice's own transient operating point is no substitute. It runs 10 us from
+the sources at full value and keeps the last time point without a DC
+iteration. At ss, 1.8 V and 125 C it returned 10.46 uA at code 16 (10.53 uA
+with its time raised to 200 us), while a transient supply ramp of the
+function bench settles at 11.0646 uA, which is what the model gives.
+
+Every DC bench now seeds Newton from the state that a start-up reaches.
+Before the first point of each temperature and range, the bench runs a 10 us
+transient from zero with the point's sources (uic), sets the 20 seed
+parameters of benches/live_state.spice to the end state with alterparam, and
+resets the circuit. The mismatch and loop benches do the same before each
+range. benches/dc_points.py and the model bench solve again, from a start-up
+at its own state, any point that still falls back; the model bench fails if
+one falls back even then. By hand, on scratch decks outside the repository,
+with the extracted array, plain Newton converged after such a start-up at
+code 16 in both ranges at tt, ss_cold, ff_hot, ss at 125 C and 1.8 V, ss at
+125 C and 1.62 V, tt at -40 C, and sf and fs at -40 and at 125 C, with gmin
+stepping (converged) at ff, -40 C and 1.98 V. Away from code 16 the seeds of
+code 16 leave some points to gmin stepping or to the fallback at sf and fs at
+-40 C and at ss and 125 C; those are the points that the benches solve again.
+
+With the seeds (`signoff sim signoff/bias_distributor.toml BENCH --corner C`
+on the working tree after commit 5218d74):
+
+- model, ss_cold: model_temp reads 0.0253 % against 5.92 % before, with no
+  point left on the fallback, and model_agreement 0.0362 %; model_temp reads
+  0.0209 % at tt and 0.0225 % at ff_hot.
+- mismatch, nominal draw: every point by plain Newton, offset_lo 0.00222,
+  0.00291 and 0.00166 % at tt, ss_cold and ff_hot. The ss_cold figure was
+  0.00251 % from the fallback.
+- loop: every operating point by plain Newton; the margins move by at most
+  0.006 degrees, and a run takes about 19 s at each corner instead of 53 s
+  at tt and 92 s at ss_cold.
+- trim and drift: no point left on the fallback; the trim errors move by at
+  most 0.0013 % and the drift by 0.002 %.
 
 Inner loop of the self-biased OTA
 ---------------------------------

@@ -10,7 +10,7 @@ CASES = REPO / "tests" / "cases"
 
 sys.path.insert(0, str(REPO / "benches"))
 
-from dc_points import PointError, check_live, parse_points, point_block  # noqa: E402
+from dc_points import PointError, check_live, parse_points, point_block, settled_blocks  # noqa: E402
 
 EXPECTED = [(27, 0, 16), (-40, 1, 6)]
 KNOWN = (CASES / "dc_points_known.txt").read_text(encoding="utf-8")
@@ -100,3 +100,27 @@ def test_point_without_analysis_refused():
     text = KNOWN.replace("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", "")
     with pytest.raises(PointError, match="follows 0 analyses"):
         parse_points(text, EXPECTED)
+
+
+# Start-up seeds
+
+SETTLE = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nsettled\n"
+
+
+def test_settle_before_point_accepted():
+    # The start-up transient is one more analysis, which the settled line closes
+    text = KNOWN.replace("Doing analysis at TEMP = -40.000000", SETTLE + "Doing analysis at TEMP = -40.000000")
+    assert sorted(parse_points(text, EXPECTED)) == [(-40.0, 1, 6), (27.0, 0, 16)]
+
+
+def test_settle_without_its_line_refused():
+    text = KNOWN.replace("Doing analysis at TEMP = -40.000000", SETTLE.replace("settled\n", "") + "Doing analysis at TEMP = -40.000000")
+    with pytest.raises(PointError, match="follows 2 analyses"):
+        parse_points(text, EXPECTED)
+
+
+def test_settle_in_deck():
+    # Each (temp, range) is seeded when it first comes, or every point when asked
+    points = [(27, 0, 16), (27, 0, 17), (27, 1, 16), (-40, 1, 16)]
+    assert [block.count("tran 200n 10u uic") for block in settled_blocks(points)] == [1, 0, 1, 1]
+    assert all(block.count("reset") == 1 for block in settled_blocks(points, every=True))
