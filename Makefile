@@ -41,6 +41,12 @@ picture: build/gds/mirror_array.gds
 plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/bias_distributor --output doc
 
+# Model records over every corner, temperature and code, from the last sign-off run's parameters
+.PHONY: model-records
+model-records: model
+	@test -n "$(RUN)" || { echo "model-records: name the sign-off run, for example RUN='the CI run of commit abc1234'"; exit 1; }
+	$(PYTHON) scripts/model_records.py build/signoff/bias_distributor --name "$(RUN)" --output doc
+
 # Control logic through the stock OpenROAD flow
 .PHONY: flow
 flow:
