@@ -104,8 +104,8 @@ resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, high resistors and
 capacitors). The typical figure is the tt one. Every figure comes from
 ngspice simulations of the blocks' schematics with the mirror array
 extracted from its drawn layout (resistance and capacitance), in the
-sign-off run of the CI run of commit a23a6a0, unless the Source column says
-otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
+release run of commit 41ae172 (`signoff run signoff/bias_distributor.toml
+--release`), unless the Source column says otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
 the mismatch rows are the sigma of 30 fixed-seed samples.
 
 .. list-table:: Output current at code 16, before trim, output 0 into its load
@@ -186,13 +186,13 @@ the sign-off configuration, and its Source column says what was simulated.
    * - mismatch_hi
      - sigma of (I0 - I3) over the mean of the four outputs, 40 uA range, fixed-seed mismatch
      - 0.129
-     - 0.1424
-     - 0.155
+     - 0.1423
+     - 0.1549
      - %
      - schematic, extracted mirror array
    * - trim_lo
      - trimmed error from 10.0 uA, worst of four outputs
-     - 0.0934
+     - 0.0936
      - 0.3029
      - 0.382
      - %
@@ -213,7 +213,7 @@ the sign-off configuration, and its Source column says what was simulated.
      - schematic, extracted mirror array
    * - trim_span_up
      - I(code 31) / I(code 16) - 1, the smaller of both ranges
-     - 21.69
+     - 21.7
      - 21.7
      - 21.7
      - %
@@ -234,14 +234,14 @@ the sign-off configuration, and its Source column says what was simulated.
      - schematic, extracted mirror array
    * - phase_margin_lo
      - V-to-I loop phase margin, 10 uA range
-     - 68.09
+     - 68.1
      - 70.74
      - 73.08
      - deg
      - schematic, extracted mirror array
    * - phase_margin_hi
      - V-to-I loop phase margin, 40 uA range
-     - 67.79
+     - 67.78
      - 70.51
      - 72.93
      - deg
@@ -269,9 +269,9 @@ the sign-off configuration, and its Source column says what was simulated.
      - schematic, extracted mirror array
    * - model_agreement
      - Verilog-A model against transistors on output current, every trim code, both ranges
-     - 0.02365
+     - 0.02311
      - 0.03191
-     - 0.03602
+     - 0.03616
      - %
      - model against schematic, extracted mirror array
    * - logic_bench
@@ -311,7 +311,7 @@ the sign-off configuration, and its Source column says what was simulated.
      - routed logic, OpenROAD flow
    * - drift
      - trimmed at 27 C, largest move from the 27 C value over -40 to 125 C
-     - 5.749
+     - 5.751
      - 5.766
      - 5.838
      - %
@@ -327,14 +327,14 @@ the sign-off configuration, and its Source column says what was simulated.
      - largest difference between any two outputs over their mean, 10 uA range, nominal models with the extracted source buses of the drawn array
      - 0.001665
      - 0.002217
-     - 0.00251
+     - 0.002909
      - %
      - schematic, extracted mirror array
    * - offset_hi
      - largest difference between any two outputs over their mean, 40 uA range, nominal models with the extracted source buses of the drawn array
      - 2.533e-05
-     - 3.49e-05
-     - 3.49e-05
+     - 3.491e-05
+     - 4.966e-05
      - %
      - schematic, extracted mirror array
    * - pd_outputs_off
@@ -362,14 +362,14 @@ the sign-off configuration, and its Source column says what was simulated.
      - Verilog-A model against transistors at -40 and 125 C, code 16, both ranges, with the parameters of the 27 C block runs
      - 0.02087
      - 0.02087
-     - 5.925
+     - 0.02533
      - %
      - model against schematic, extracted mirror array
    * - model_compliance
      - Verilog-A model against transistors with every output held at 0.55 V and at VDD - 0.2 V, code 16, both ranges
-     - 0.005125
-     - 0.006366
-     - 0.008016
+     - 0.004307
+     - 0.006331
+     - 0.007929
      - %
      - model against schematic, extracted mirror array
 
@@ -453,18 +453,36 @@ mirror half, the unit gain and the range ratio from the extracted array fed
 with a reference current, and R_out from a compliance sweep of the array.
 Against the transistors, at 27 C and 1.8 V, the model agrees to 0.036 %
 over all 32 codes in both ranges (model_agreement in the table). At -40 and
-125 C it agrees to about 0.02 % at tt and ff, and at ss the comparison reads 5.9 % at
-125 C in the 10 uA range. There the transistor point came from a transient
-operating point that ngspice accepted without Kirchhoff's current law
-holding, and a converged DC sweep from 27 C gives 11.064 uA against the
-model's 11.06 uA. That case is open.
+125 C it agrees to 0.026 % or better at code 16 (model_temp), and with every
+output held at 0.55 V or at VDD - 0.2 V to 0.008 % or better
+(model_compliance).
+
+Model records
+-------------
+
+The trim table and the drift curves below come from the model, not from the
+transistors. `make model-records RUN='...'` runs the compiled model in
+ngspice with the parameters that the model bench took at each sign-off corner,
+over every trim code in both ranges and from -40 to 125 C in steps of 1 C,
+with the outputs held at 0.9 V. The records here use the parameters of the
+release run of commit 41ae172. The drift of each corner is that of its own
+trimmed code, the code that the trim testbench picked at 27 C.
+
+.. include:: model_records.rst
+
+.. figure:: model_drift.png
+
+   Change of the trimmed output current with temperature at each sign-off
+   corner's process, from the model (release run of commit 41ae172). Both
+   ranges follow the same curve, because the model's temperature terms are
+   those of I_R.
 
 Plots
 -----
 
 The plots are drawn by scripts/datasheet_plots.py from the bench outputs of
-the same sign-off run as the table, on the schematics with the extracted
-mirror array.
+the release run of commit 41ae172, the same run as the table, on the
+schematics with the extracted mirror array.
 
 .. figure:: trim_code.png
 

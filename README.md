@@ -107,19 +107,14 @@ simulations of the RTL, and the flow rows from the stock OpenROAD flow of the
 control logic.
 
 The tables were typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml` and `signoff run signoff/mirror_array.toml`
-inside the CI run of commit a23a6a0, on a clean clone beside a copy of shared/
-with an empty HOME. That run of .ci/run took 15 minutes 58 seconds on 8 cores.
-It ended SIGNOFF PASS for mirror_array and SIGNOFF OPEN for bias_distributor,
-where every locked row is met and the one missed row, the project's own
-model_temp at ss_cold, stands in signoff/pending. The sign-off run of bias_distributor alone takes 96 CPU-minutes
-(user and system time of `signoff run signoff/bias_distributor.toml
---release` on the same commit, 17 minutes 38 seconds on 8 cores), which is
-over the plan's budget of 60 CPU-minutes for the whole CI, and the item stands
-in signoff/pending. That release run ended with `SIGNOFF FAIL
-bias_distributor (not signed off): 2 passed; failed: spec; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals`, because model_temp is still
-missed and a release allows no open item. Each cell is the worst
+signoff/bias_distributor.toml --release` and `signoff run
+signoff/mirror_array.toml` on commit 41ae172. The release run ended with
+`SIGNOFF PASS bias_distributor: 3 passed; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals`, and took 55.6 CPU-minutes (user and system
+time) and 10 minutes 30 seconds on 8 cores. The run of mirror_array ended
+`SIGNOFF PASS mirror_array: 6 passed; not applicable: lef, rebuilt, goals`
+in 16 CPU-seconds. CI runs both, so it needs about 56 CPU-minutes, against
+the plan's budget of 60 (about 28 minutes on 2 cores). Each cell is the worst
 figure at that corner, and a dash marks a row that the specification holds at
 fewer corners.
 
@@ -131,43 +126,7 @@ fewer corners.
 
 The trim rows run at 27 C and 1.8 V at each process corner. The mismatch rows
 are the sigma of 30 fixed-seed samples at each corner. The rows from offset_lo
-down are the project's own, beyond the locked ones. model_temp misses at
-ss_cold, where a transient-op fallback of ngspice at 125 C returned a point
-whose output current is 5.5 % off the converged one (see the design notes and
-signoff/pending).
-
-| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|---|
-| function_tt | at most 3 | % | 0.4425 | – | – | schematic, extracted mirror array |
-| function_corners | at most 30 | % | 0.4425 | 20.83 | 17.94 | schematic, extracted mirror array |
-| mismatch_lo | at most 0.6 | % | 0.3338 | 0.3638 | 0.3021 | schematic, extracted mirror array |
-| mismatch_hi | at most 0.6 | % | 0.1424 | 0.155 | 0.129 | schematic, extracted mirror array |
-| trim_lo | at most 2 | % | 0.3029 | 0.382 | 0.0934 | schematic, extracted mirror array |
-| trim_hi | at most 2 | % | 0.4425 | 0.249 | 0.2552 | schematic, extracted mirror array |
-| trim_span_down | at least 20 | % | 23.17 | 23.17 | 23.17 | schematic, extracted mirror array |
-| trim_span_up | at least 20 | % | 21.7 | 21.69 | 21.7 | schematic, extracted mirror array |
-| compliance | at most 1 | % | – | 0.04348 | – | schematic, extracted mirror array |
-| supply | at most 0.5 | % | 0.01264 | 0.01951 | 0.0132 | schematic, extracted mirror array |
-| phase_margin_lo | at least 55 | deg | 70.74 | 68.09 | 73.08 | schematic, extracted mirror array |
-| phase_margin_hi | at least 55 | deg | 70.51 | 67.79 | 72.93 | schematic, extracted mirror array |
-| startup_ramp | at most 20 | us | 0.4547 | 1.352 | 0.754 | schematic, extracted mirror array |
-| startup_pd | at most 20 | us | 4.286 | 4.297 | 4.793 | schematic, extracted mirror array |
-| quiescent | at most 70 | uA | 37.14 | – | – | schematic, extracted mirror array |
-| model_agreement | at most 1 | % | 0.03191 | 0.03602 | 0.02365 | model against schematic, extracted mirror array |
-| logic_bench | at most 0 |  | 0 | – | – | RTL in Icarus |
-| logic_reset | at most 0 |  | 0 | – | – | RTL in Icarus |
-| flow_setup | at least 0 | ns | 10.72 | – | – | routed logic, OpenROAD flow |
-| flow_hold | at least 0 | ns | 0.1934 | – | – | routed logic, OpenROAD flow |
-| flow_route | at most 0 |  | 0 | – | – | routed logic, OpenROAD flow |
-| drift (stretch) | at most 4 | % | 5.766 | 5.749 | 5.838 | schematic, extracted mirror array |
-| range_settle (stretch) | at most 2 | us | 1.595 | 1.33 | 1.952 | schematic, extracted mirror array |
-| offset_lo | at most 0.2 | % | 0.002217 | 0.00251 | 0.001665 | schematic, extracted mirror array |
-| offset_hi | at most 0.2 | % | 3.49e-05 | 3.086e-05 | 2.533e-05 | schematic, extracted mirror array |
-| pd_outputs_off | at most 0.1 | uA | 0.00139 | 0.001237 | 0.002469 | schematic, extracted mirror array |
-| range_reached | at most 1 | % | 0.1423 | 0.213 | 0.1371 | schematic, extracted mirror array |
-| pd_supply_off | at most 0.5 | uA | 0.01616 | 0.01376 | 0.01055 | schematic, extracted mirror array |
-| model_temp | at most 1 | % | 0.02087 | 5.925 | 0.02253 | model against schematic, extracted mirror array |
-| model_compliance | at most 0.5 | % | 0.006366 | 0.008016 | 0.005125 | model against schematic, extracted mirror array |
+down are the project's own, beyond the locked ones.
 
 offset_lo and offset_hi see the drawn source buses of the extracted array. On
 the schematic alone, before the array was drawn, they read about 1e-8 %, which
@@ -176,11 +135,14 @@ the larger offset, because only the fixed units at distances 1 and 2 conduct
 there.
 
 The stretch row drift is missed. The temperature coefficient of res_high_po
-alone moves the trimmed current by about +2.9 % at -40 C and -5.8 % at 125 C.
-At ss_cold every DC operating point of the whole circuit falls back to a
-transient operating point in ngspice, and each DC bench checks that VR sits at
-VREF before it prints. The cause is recorded in the design notes and in
-signoff/pending.
+alone moves the trimmed current by about +2.9 % at -40 C and -5.8 % at 125 C,
+and signoff/pending records the attempts to cancel it.
+
+Every DC operating point is found by Newton iteration from the state that a
+10 us start-up transient reaches, because no fixed seed converges over the
+process corners and ngspice's own transient operating point can stop on a
+point where Kirchhoff's current law does not hold. The design notes give the
+cases.
 
 The crossings of the operating ranges (slow and cold at the high supply, fast
 and hot at the low supply, the passives against the transistors and the
@@ -206,6 +168,7 @@ signoff/pending.
 | `make layout` | draws build/gds/mirror_array.gds |
 | `make picture` | renders doc/mirror_array.png from the GDS |
 | `make plots` | draws the datasheet plots in doc/ from the last `signoff run` |
+| `make model-records RUN='...'` | runs the model over every corner, temperature and trim code with the parameters of the last `signoff run`, and writes doc/model_records.rst and doc/model_drift.png, outside CI |
 | `make crossings` | runs the shortest bench of each block at the crossings of crossings/crossings.toml, outside CI |
 | `make crossings-table` | types the results table of doc/crossings.rst from the last crossings run |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
