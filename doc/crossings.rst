@@ -111,7 +111,7 @@ crossings, because the typical corner alone holds the untrimmed accuracy.
 .. results table begin
 
 The table below is typed out by scripts/crossings_table.py from the rows of ``make crossings``
-on commit ab6a6b7. A figure in bold is missed, and a dash marks a crossing where the row is not run.
+on commit 2a36103. A figure in bold is missed, and a dash marks a crossing where the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +151,9 @@ on commit ab6a6b7. A figure in bold is missed, and a dash marks a crossing where
      - at most 2 %
      - –
      - –
-     - 0.5045
-     - 0.513
-     - 0.1368
+     - 0.5052
+     - 0.5112
+     - 0.1353
      - 0.1265
      - met
    * - trim
@@ -213,7 +213,7 @@ on commit ab6a6b7. A figure in bold is missed, and a dash marks a crossing where
      - 72.66
      - 72.66
      - 69.48
-     - 69.04
+     - 69.05
      - 68.78
      - met
    * - startup
