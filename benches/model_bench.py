@@ -113,8 +113,12 @@ def rset_string():
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0].lower().startswith(RSET_PREFIX):
-            nodes = ["0" if node.upper() == "VSS" else f"rset_{node.lower()}" for node in words[1:4]]
-            copies.append(" ".join([f"XCOPY{words[0][1:]}"] + nodes + words[4:]))
+            # Take every word up to the device name as a node, because the string ends in a MOSFET.
+            count = next((index for index, word in enumerate(words) if word.lower().startswith("sky130_")), None)
+            if count is None:
+                raise BenchError(f"no device name in the R_SET line {line.strip()}")
+            nodes = ["0" if node.upper() == "VSS" else f"rset_{node.lower()}" for node in words[1:count]]
+            copies.append(" ".join([f"XCOPY{words[0][1:]}"] + nodes + words[count:]))
     if not copies:
         raise BenchError("no R_SET segment found in vi_stage")
     return "\n".join(copies)

@@ -100,7 +100,62 @@ place of the sixth segment of R_SET, the 40 uA output at code 17 moved by
 points of the 10 uA range did not reach the live state (`signoff sim
 signoff/bias_distributor.toml drift --corner tt` on a scratch copy of commit
 21e8eeb). The composite is rejected, because its figure would rest on a model
-error and not on the silicon. The drift row stays a missed stretch row.
+error and not on the silicon.
+
+Diode-connected NMOS under R_SET
+--------------------------------
+
+No resistor of the PDK that ngspice simulates as a plain resistor with its
+temperature coefficients has a negative coefficient, so no composite of kit
+resistors can cancel the drift. One-device runs at -40, 27 and 125 C moved
+res_high_po by -2.84 % and +6.11 %, res_generic_po by -5.59 % and +9.55 % and
+res_generic_nd by -9.23 % and +14.56 %, while res_xhigh_po stayed within
+0.07 %.
+
+R_SET is therefore built as 46.6 kOhm of res_high_po (three segments, w 2.85
+um, l 125.4 um) over a diode-connected nfet_01v8 (W/L 6/4) to VSS, so that
+I_R = (VR - V_GS) / R. The diode carries the whole 10 uA near its
+zero-temperature-coefficient point, where V_GS falls by about 0.25 mV/K. The
+0.46 V across the resistor then rises by just the fraction that the poly body
+gains, and the first-order drift cancels. V_GS moves by about 16 mV from tt to
+the ss or ff library, and it also takes up part of the sheet-resistance
+spread, so the untrimmed error at the corners falls as well. The model bench copies
+the diode together with the resistor segments, because every instance whose
+name starts with XRSET is part of the string.
+
+The table gives the figures before and after the change. Each was read with
+`signoff sim signoff/bias_distributor.toml BENCH --corner C`, one bench and
+one corner at a time, on the schematic with the extracted mirror array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Six segments of res_high_po
+     - Three segments over the diode
+   * - drift.trimmed_pct at tt, ss_cold, ff_hot
+     - 5.77, 5.75, 5.84 %
+     - 1.06, 1.12, 1.17 %
+   * - function.error_pct at tt, ss_cold, ff_hot
+     - 0.44, 20.83, 17.94 %
+     - 0.42, 8.79, 8.62 %
+   * - loop.pm_lo_deg at tt, ss_cold, ff_hot
+     - 70.7, 68.1, 73.1 deg
+     - 72.5, 69.1, 75.4 deg
+   * - model tc1 and tc2 at tt
+     - -4.98e-4 /K, -9.35e-7 /K2
+     - +5.2e-5 /K, -1.54e-6 /K2
+
+The figures before the change are those of the CI run of commit a23a6a0
+recorded in the README, and drift at tt was read again with the same result.
+The remaining drift is the curvature of the two parts, and both ends of the
+range now move the same way (-1.06 % at -40 C and -0.96 % at 125 C at tt).
+
+After the change, the function, trim, compliance, supply, loop, startup,
+quiescent, mismatch, model and settle benches were each run at tt, ss_cold and
+ff_hot, and every row held. The closest to their limits were mismatch_lo
+(0.383 % at ss_cold), phase_margin_hi (68.8 deg at ss_cold) and range_settle
+(1.82 us at ff_hot). The crossings were not run.
 
 Slow DC operating points
 ------------------------

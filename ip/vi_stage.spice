@@ -148,13 +148,13 @@ XMPASS_68 NP VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.45 as=0.45 pd=3.
 XMPASSC_68 VR VCP NP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.45 as=0.45 pd=3.6 ps=3.6
 * end of pass units
 
-* R_SET, 120 kOhm in six segments of res_high_po 2.85 um wide
-XRSET1 VR R1 VSS sky130_fd_pr__res_high_po w=2.85 l=175
-XRSET2 R1 R2 VSS sky130_fd_pr__res_high_po w=2.85 l=175
-XRSET3 R2 R3 VSS sky130_fd_pr__res_high_po w=2.85 l=175
-XRSET4 R3 R4 VSS sky130_fd_pr__res_high_po w=2.85 l=175
-XRSET5 R4 R5 VSS sky130_fd_pr__res_high_po w=2.85 l=175
-XRSET6 R5 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=175
+* R_SET, 46.6 kOhm of res_high_po 2.85 um wide in three segments over a diode-connected NMOS
+* The diode's V_GS falls by about 0.25 mV/K at 10 uA, so the 0.46 V across the resistor rises
+* with temperature and cancels the +0.51e-3 /K of the poly body to first order.
+XRSET1 VR R1 VSS sky130_fd_pr__res_high_po w=2.85 l=125.4
+XRSET2 R1 R2 VSS sky130_fd_pr__res_high_po w=2.85 l=125.4
+XRSET3 R2 RD VSS sky130_fd_pr__res_high_po w=2.85 l=125.4
+XRSETD RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Miller capacitor with nulling resistor across the pass stack
 XCC VGP CZ sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, unity-gain frequency near 2 MHz at tt
