@@ -157,6 +157,14 @@ ff_hot, and every row held. The closest to their limits were mismatch_lo
 (0.383 % at ss_cold), phase_margin_hi (68.8 deg at ss_cold) and range_settle
 (1.82 us at ff_hot). The crossings were not run.
 
+A second arrangement was run on a scratch copy and not kept. It puts the
+diode (nfet_01v8, W/L 40/2, in weak inversion) under 140 kOhm of res_high_po
+as a second leg from VR, beside 224 kOhm of plain res_high_po, so that 46 % of
+I_R rises with temperature. Its drift read 0.95, 0.97 and 1.02 % at tt,
+ss_cold and ff_hot, and every row above held, but it takes 364 kOhm of poly
+against 46.6 kOhm, and its untrimmed error at ss_cold and ff_hot was 14.7 %
+and 12.5 %.
+
 Slow DC operating points
 ------------------------
 
