@@ -84,6 +84,7 @@ signoff: netlists layout
 
 # Crossings of the specification's ranges, outside CI
 CROSSINGS := crossings/crossings.toml
+CROSSING_JOBS ?= 2
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rhigh ff_hot_rlow sf_cold fs_cold
 CROSSING_BENCHES := function compliance supply loop startup
 
@@ -98,7 +99,7 @@ crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@git describe --always --dirty > build/crossings/commit.txt
-	@status=0; $(MAKE) --no-print-directory -k -j2 crossing-runs || status=1; \
+	@status=0; $(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) crossing-runs || status=1; \
 	grep -h "^row " $(CROSSING_RUNS) > build/crossings/rows.txt; \
 	cat build/crossings/rows.txt; \
 	exit $$status

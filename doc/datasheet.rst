@@ -4,7 +4,8 @@ hackle-bias datasheet
 hackle-bias is a trimmable bias-current distributor for SKY130. It sinks four
 matched currents of 10 uA or 40 uA from the bias mirrors of SAR ADCs and
 sensor channels. A V-to-I loop forces the 1.2 V reference across a
-res_high_po resistor and sets a master current of 10 uA. A 5-bit trim DAC
+res_high_po resistor over a diode-connected NMOS and sets a master current of
+10 uA, whose temperature drift the diode cancels to first order. A 5-bit trim DAC
 scales a copy of that current into the reference unit of a cascoded NMOS
 output mirror. The mirror is a drawn common-centroid array, so the four
 outputs match closely, and the RANGE pin switches each output between one
@@ -380,9 +381,10 @@ shows only the systematic part of the drawn array (source-bus drops and
 layout). The mismatch sigma is the random part, and it sets how far apart two
 outputs of one chip can be.
 
-The trimmed drift is larger than the 4 % that the specification's stretch
-goal asks for. It comes from the temperature coefficient of res_high_po
-(about +0.51e-3 /K), which sets the master current.
+The trimmed current moves by about 1.2 % at most from -40 C to 125 C (drift
+in the table). The diode under R_SET cancels the first-order temperature
+coefficient of res_high_po, and the rest is the curvature of the two parts,
+so both ends of the range read slightly low.
 
 Production trim
 ---------------

@@ -3,8 +3,9 @@
 hackle-bias is a trimmable bias-current distributor for SKY130. It sinks four
 matched NMOS currents of 10 uA or 40 uA, selected by the RANGE pin, for the
 bias mirrors of SAR ADCs and sensor channels. A V-to-I loop forces the 1.2 V
-reference across a res_high_po resistor and sets a master current I_R of
-10 uA. Cascoded PMOS copies of I_R, scaled by a 5-bit binary-weighted trim
+reference across a res_high_po resistor over a diode-connected NMOS and sets
+a master current I_R of 10 uA. The diode's falling V_GS cancels the
+temperature coefficient of the resistor to first order. Cascoded PMOS copies of I_R, scaled by a 5-bit binary-weighted trim
 DAC, feed the reference unit of a cascoded NMOS output mirror. Each output has
 one fixed and three switched units, and the range pin turns the switched units
 on or off at their cascode gates.
@@ -27,7 +28,7 @@ common-centroid on their own. Dummies close each row.
           | ota_fc   +-------->| vi_stage            |
           | (-) (+)  |         | pass stack, Cc + Rz |
           +------^---+         | start-up, clamps    |
-                 |     VR      | R_SET 120 kOhm      |
+                 |     VR      | R_SET 46.6k + diode |
                  +-------------+---------------------+
             VGP, VCP, VBN, VBP
    +---------------+----------------+-----------------+
@@ -134,9 +135,10 @@ only restated the equal source straps of the schematic. The 10 uA range shows
 the larger offset, because only the fixed units at distances 1 and 2 conduct
 there.
 
-The stretch row drift is missed. The temperature coefficient of res_high_po
-alone moves the trimmed current by about +2.9 % at -40 C and -5.8 % at 125 C,
-and signoff/pending records the attempts to cancel it.
+The stretch row drift is met. R_SET of res_high_po alone moved the trimmed
+current by about +2.9 % at -40 C and -5.8 % at 125 C, and the diode under
+R_SET brings the worst change to about 1.2 %. The design notes give the three
+attempts and their figures.
 
 Every DC operating point is found by Newton iteration from the state that a
 10 us start-up transient reaches, because no fixed seed converges over the
