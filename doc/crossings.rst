@@ -111,7 +111,7 @@ crossings, because the typical corner alone holds the untrimmed accuracy.
 .. results table begin
 
 The table below is typed out by scripts/crossings_table.py from the rows of ``make crossings``
-on commit 2a36103. A figure in bold is missed, and a dash marks a crossing where the row is not run.
+on commit 90efe03. A figure in bold is missed, and a dash marks a crossing where the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -129,32 +129,32 @@ on commit 2a36103. A figure in bold is missed, and a dash marks a crossing where
    * - function
      - function_corners
      - at most 30 %
-     - 20.83
-     - 17.96
-     - 9.682
-     - 9.73
-     - 20.37
-     - 20.37
+     - 8.793
+     - 8.643
+     - 13.89
+     - 14.11
+     - 18.32
+     - 5.992
      - met
    * - trim
      - trim_lo
      - at most 2 %
      - –
      - –
-     - 0.656
-     - 0.3822
-     - 0.002
-     - 0.001
+     - 0.266
+     - 0.901
+     - 0.2452
+     - 0.89
      - met
    * - trim
      - trim_hi
      - at most 2 %
      - –
      - –
-     - 0.5052
-     - 0.5112
-     - 0.1353
-     - 0.1265
+     - 0.1163
+     - 0.7668
+     - 0.3812
+     - 0.7532
      - met
    * - trim
      - trim_span_down
@@ -172,99 +172,99 @@ on commit 2a36103. A figure in bold is missed, and a dash marks a crossing where
      - –
      - –
      - 21.7
-     - 21.68
+     - 21.69
      - 21.69
      - 21.69
      - met
    * - compliance
      - compliance
      - at most 1 %
-     - 0.06065
-     - 0.05825
-     - 0.05339
-     - 0.06288
-     - 0.04467
-     - 0.06418
+     - 0.06578
+     - 0.05423
+     - 0.05513
+     - 0.06124
+     - 0.04528
+     - 0.07058
      - met
    * - supply
      - supply
      - at most 0.5 %
-     - 0.0195
-     - 0.01321
-     - 0.0146
-     - 0.01408
-     - 0.02313
-     - 0.01654
+     - 0.02177
+     - 0.009917
+     - 0.01782
+     - 0.01057
+     - 0.02766
+     - 0.01848
      - met
    * - loop
      - phase_margin_lo
      - at least 55 deg
-     - 68.82
-     - 72.8
-     - 72.9
-     - 69.66
-     - 69.38
-     - 69.05
+     - 69.77
+     - 75.15
+     - 73.88
+     - 71.86
+     - 70.99
+     - 69.83
      - met
    * - loop
      - phase_margin_hi
      - at least 55 deg
-     - 68.5
-     - 72.66
-     - 72.66
-     - 69.48
-     - 69.05
-     - 68.78
+     - 69.52
+     - 75.04
+     - 73.68
+     - 71.72
+     - 70.7
+     - 69.62
      - met
    * - startup
      - startup_ramp
      - at most 20 us
-     - 0.3113
-     - 0.6464
-     - 2.579
-     - 0.4589
-     - 0.9921
-     - 1.251
+     - 0.3994
+     - 1.052
+     - 2.703
+     - 0.3535
+     - 1.782
+     - 1.678
      - met
    * - startup
      - startup_pd
      - at most 20 us
-     - 2.895
-     - 6.455
-     - 6.131
-     - 3.352
-     - 3.741
-     - 4.29
+     - 2.853
+     - 5.705
+     - 6.092
+     - 3.461
+     - 4.379
+     - 4.346
      - met
    * - startup
      - pd_outputs_off
      - at most 0.1 uA
      - 0.001229
-     - 0.002432
+     - 0.002431
      - 0.001236
-     - 0.002468
+     - 0.002469
      - 0.001123
      - 0.001264
      - met
    * - startup
      - range_reached
      - at most 1 %
-     - 0.1762
-     - 0.1493
-     - 0.1835
-     - 0.1454
-     - 0.2295
-     - 0.2095
+     - 0.1672
+     - 0.1533
+     - 0.1788
+     - 0.1466
+     - 0.2276
+     - 0.1961
      - met
    * - startup
      - pd_supply_off
      - at most 0.5 uA
-     - 0.01408
-     - 0.008607
-     - 0.01371
-     - 0.01055
-     - 0.01367
-     - 0.01416
+     - 0.01839
+     - 0.018
+     - 0.01954
+     - 0.01748
+     - 0.01806
+     - 0.01858
      - met
 
 .. results table end

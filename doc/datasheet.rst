@@ -105,7 +105,7 @@ resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, high resistors and
 capacitors). The typical figure is the tt one. Every figure comes from
 ngspice simulations of the blocks' schematics with the mirror array
 extracted from its drawn layout (resistance and capacitance), in the
-release run of commit 41ae172 (`signoff run signoff/bias_distributor.toml
+release run of commit 5ba163c (`signoff run signoff/bias_distributor.toml
 --release`), unless the Source column says otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
 the mismatch rows are the sigma of 30 fixed-seed samples.
 
@@ -118,34 +118,34 @@ the mismatch rows are the sigma of 30 fixed-seed samples.
      - Greatest
      - Unit
    * - 10 uA range
-     - 8.217 (ff_hot)
-     - 9.970
-     - 12.08 (ss_cold)
+     - 9.150 (ff_hot)
+     - 9.972
+     - 10.88 (ss_cold)
      - uA
    * - 40 uA range
-     - 32.82 (ff_hot)
-     - 39.82
-     - 48.23 (ss_cold)
+     - 36.55 (ff_hot)
+     - 39.83
+     - 43.43 (ss_cold)
      - uA
    * - Output voltage into the load, 10 uA range
-     - 0.880 (ss_cold)
+     - 0.886 (ss_cold)
      - 1.271
-     - 1.710 (ff_hot)
+     - 1.702 (ff_hot)
      - V
    * - Output voltage into the load, 40 uA range
-     - 0.778 (ss_cold)
+     - 0.787 (ss_cold)
      - 1.153
-     - 1.576 (ff_hot)
+     - 1.563 (ff_hot)
      - V
    * - DC loop gain of the V-to-I loop
-     - 75.9 (ff_hot)
-     - 104.7
-     - 108.1 (ss_cold)
+     - 70.7 (ff_hot)
+     - 97.9
+     - 100.4 (ss_cold)
      - dB
    * - Unity-gain frequency of the V-to-I loop
-     - 1.16 (ff_hot)
-     - 2.02
-     - 3.31 (ss_cold)
+     - 1.20 (ff_hot)
+     - 1.88
+     - 2.80 (ss_cold)
      - MHz
 
 These figures were read from the logs of the function and loop testbenches of
@@ -165,44 +165,44 @@ the sign-off configuration, and its Source column says what was simulated.
      - Source
    * - function_tt
      - untrimmed output error at code 16, worst of four outputs and both ranges (10.0 and 40.0 uA)
-     - 0.4425
-     - 0.4425
-     - 0.4425
+     - 0.4202
+     - 0.4202
+     - 0.4202
      - %
      - schematic, extracted mirror array
    * - function_corners
      - untrimmed output error at code 16, worst of four outputs and both ranges, at every corner; 30% is the trim's reach (code 0 gives 0.768 of code 16)
-     - 0.4425
-     - 0.4425
-     - 20.83
+     - 0.4202
+     - 0.4202
+     - 8.788
      - %
      - schematic, extracted mirror array
    * - mismatch_lo
      - sigma of (I0 - I3) over the mean of the four outputs, 10 uA range, fixed-seed mismatch
-     - 0.3021
-     - 0.3338
-     - 0.3638
+     - 0.2892
+     - 0.3351
+     - 0.3826
      - %
      - schematic, extracted mirror array
    * - mismatch_hi
      - sigma of (I0 - I3) over the mean of the four outputs, 40 uA range, fixed-seed mismatch
-     - 0.129
-     - 0.1423
-     - 0.1549
+     - 0.1215
+     - 0.1408
+     - 0.1608
      - %
      - schematic, extracted mirror array
    * - trim_lo
      - trimmed error from 10.0 uA, worst of four outputs
-     - 0.0936
-     - 0.3029
-     - 0.382
+     - 0.159
+     - 0.2805
+     - 0.457
      - %
      - schematic, extracted mirror array
    * - trim_hi
      - trimmed error from 40.0 uA, worst of four outputs
-     - 0.249
-     - 0.4425
-     - 0.4425
+     - 0.02475
+     - 0.42
+     - 0.42
      - %
      - schematic, extracted mirror array
    * - trim_span_down
@@ -221,58 +221,58 @@ the sign-off configuration, and its Source column says what was simulated.
      - schematic, extracted mirror array
    * - compliance
      - (max - min) / I(0.9 V) for outputs from 0.55 V to vdd - 0.2 V, worst output and range
-     - 0.04348
+     - 0.04687
      - 
-     - 0.04348
+     - 0.04687
      - %
      - schematic, extracted mirror array
    * - supply
      - (max - min) / I(1.8 V) for vdd from 1.62 to 1.98 V, outputs at 0.9 V, worst output and range
-     - 0.01264
-     - 0.01264
-     - 0.01951
+     - 0.009917
+     - 0.01087
+     - 0.02178
      - %
      - schematic, extracted mirror array
    * - phase_margin_lo
      - V-to-I loop phase margin, 10 uA range
-     - 68.1
-     - 70.74
-     - 73.08
+     - 69.07
+     - 72.54
+     - 75.44
      - deg
      - schematic, extracted mirror array
    * - phase_margin_hi
      - V-to-I loop phase margin, 40 uA range
-     - 67.78
-     - 70.51
-     - 72.93
+     - 68.82
+     - 72.36
+     - 75.31
      - deg
      - schematic, extracted mirror array
    * - startup_ramp
      - from the end of a 10 us supply ramp until every output is within 1% of its final value
-     - 0.371
-     - 0.4547
-     - 1.352
+     - 0.5156
+     - 0.8157
+     - 2.185
      - us
      - schematic, extracted mirror array
    * - startup_pd
      - from power-down release until every output is within 1% of its final value
-     - 4.253
-     - 4.286
-     - 4.793
+     - 3.288
+     - 3.951
+     - 5.01
      - us
      - schematic, extracted mirror array
    * - quiescent
      - supply current less the delivered outputs, 40 uA range, from a transient
-     - 37.14
-     - 37.14
-     - 37.14
+     - 37.15
+     - 37.15
+     - 37.15
      - uA
      - schematic, extracted mirror array
    * - model_agreement
      - Verilog-A model against transistors on output current, every trim code, both ranges
-     - 0.02311
-     - 0.03191
-     - 0.03616
+     - 0.02568
+     - 0.03193
+     - 0.03463
      - %
      - model against schematic, extracted mirror array
    * - logic_bench
@@ -312,65 +312,65 @@ the sign-off configuration, and its Source column says what was simulated.
      - routed logic, OpenROAD flow
    * - drift
      - trimmed at 27 C, largest move from the 27 C value over -40 to 125 C
-     - 5.751
-     - 5.766
-     - 5.838
+     - 1.064
+     - 1.064
+     - 1.171
      - %
      - schematic, extracted mirror array
    * - range_settle
      - after a range change, until every output is within 1% of its new value
-     - 1.33
-     - 1.595
-     - 1.952
+     - 1.426
+     - 1.596
+     - 1.818
      - us
      - schematic, extracted mirror array
    * - offset_lo
      - largest difference between any two outputs over their mean, 10 uA range, nominal models with the extracted source buses of the drawn array
-     - 0.001665
+     - 0.001764
      - 0.002217
-     - 0.002909
+     - 0.002752
      - %
      - schematic, extracted mirror array
    * - offset_hi
      - largest difference between any two outputs over their mean, 40 uA range, nominal models with the extracted source buses of the drawn array
-     - 2.533e-05
-     - 3.491e-05
-     - 4.966e-05
+     - 2.71e-05
+     - 3.492e-05
+     - 5.151e-05
      - %
      - schematic, extracted mirror array
    * - pd_outputs_off
      - largest output current while PD is asserted and settled, either range
      - 0.001237
      - 0.00139
-     - 0.002469
+     - 0.002468
      - uA
      - schematic, extracted mirror array
    * - range_reached
      - settled 40 uA output after PD release in the 40 uA range against four times the settled 10 uA output, worst output
-     - 0.1371
+     - 0.1399
      - 0.1423
-     - 0.213
+     - 0.2021
      - %
      - schematic, extracted mirror array
    * - pd_supply_off
      - supply current while PD is asserted and settled, less the loads, either range
-     - 0.01055
-     - 0.01616
-     - 0.01616
+     - 0.01814
+     - 0.02261
+     - 0.02261
      - uA
      - schematic, extracted mirror array
    * - model_temp
      - Verilog-A model against transistors at -40 and 125 C, code 16, both ranges, with the parameters of the 27 C block runs
-     - 0.02087
-     - 0.02087
-     - 0.02533
+     - 0.02083
+     - 0.02193
+     - 0.02375
      - %
      - model against schematic, extracted mirror array
    * - model_compliance
      - Verilog-A model against transistors with every output held at 0.55 V and at VDD - 0.2 V, code 16, both ranges
-     - 0.004307
-     - 0.006331
-     - 0.007929
+     - 0.004686
+     - 0.006332
+     - 0.007459
      - %
      - model against schematic, extracted mirror array
 
@@ -381,7 +381,7 @@ shows only the systematic part of the drawn array (source-bus drops and
 layout). The mismatch sigma is the random part, and it sets how far apart two
 outputs of one chip can be.
 
-The trimmed current moves by about 1.2 % at most from -40 C to 125 C (drift
+The trimmed current moves by 1.17 % at most from -40 C to 125 C (drift
 in the table). The diode under R_SET cancels the first-order temperature
 coefficient of res_high_po, and the rest is the curvature of the two parts,
 so both ends of the range read slightly low.
@@ -411,8 +411,8 @@ Start-up and power-down
 A start-up branch lifts the OTA bias out of the zero-current state, so the
 block starts from a supply ramp and from PD release without help. After a
 10 us supply ramp, every output is within 1 % of its final value in
-1.4 us or less, and after PD release in 4.8 us or less. While PD is 1, each
-output sinks less than 0.003 uA and the block draws less than 0.02 uA. When
+2.2 us or less, and after PD release in 5.1 us or less. While PD is 1, each
+output sinks less than 0.003 uA and the block draws less than 0.03 uA. When
 PD is asserted in the 40 uA range, each output pulls briefly to about 66 uA
 before it turns off. At tt the pulse lasts about 1 ns and carries about
 12 fC beyond the running current, which moves the 2 pF load of the testbench
@@ -443,9 +443,9 @@ at tt:
    pre_osdi build/model/bias_distributor.osdi
    .endc
 
-   .model distributor bias_distributor i16_27=9.967e-6 tnom_c=27
-   + tc1=-4.979e-4 tc2=-9.350e-7 range_ratio=3.9945
-   + r_out_lo=2.149e8 r_out_hi=4.800e7
+   .model distributor bias_distributor i16_27=9.970e-6 tnom_c=27
+   + tc1=5.196e-5 tc2=-1.542e-6 range_ratio=3.9945
+   + r_out_lo=2.149e8 r_out_hi=4.799e7
    NBIAS vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 distributor
 
 The parameters are taken from runs of the blocks alone, never from the
@@ -453,9 +453,9 @@ compared points: I16 and its temperature terms from the V-to-I stage at
 -40, 27 and 125 C, the code-16 ratio from the DAC into a diode sized like a
 mirror half, the unit gain and the range ratio from the extracted array fed
 with a reference current, and R_out from a compliance sweep of the array.
-Against the transistors, at 27 C and 1.8 V, the model agrees to 0.036 %
+Against the transistors, at 27 C and 1.8 V, the model agrees to 0.035 %
 over all 32 codes in both ranges (model_agreement in the table). At -40 and
-125 C it agrees to 0.026 % or better at code 16 (model_temp), and with every
+125 C it agrees to 0.024 % or better at code 16 (model_temp), and with every
 output held at 0.55 V or at VDD - 0.2 V to 0.008 % or better
 (model_compliance).
 
@@ -467,7 +467,7 @@ transistors. `make model-records RUN='...'` runs the compiled model in
 ngspice with the parameters that the model bench took at each sign-off corner,
 over every trim code in both ranges and from -40 to 125 C in steps of 1 C,
 with the outputs held at 0.9 V. The records here use the parameters of the
-release run of commit 41ae172. The drift of each corner is that of its own
+release run of commit 5ba163c. The drift of each corner is that of its own
 trimmed code, the code that the trim testbench picked at 27 C.
 
 .. include:: model_records.rst
@@ -475,7 +475,7 @@ trimmed code, the code that the trim testbench picked at 27 C.
 .. figure:: model_drift.png
 
    Change of the trimmed output current with temperature at each sign-off
-   corner's process, from the model (release run of commit 41ae172). Both
+   corner's process, from the model (release run of commit 5ba163c). Both
    ranges follow the same curve, because the model's temperature terms are
    those of I_R.
 
@@ -483,7 +483,7 @@ Plots
 -----
 
 The plots are drawn by scripts/datasheet_plots.py from the bench outputs of
-the release run of commit 41ae172, the same run as the table, on the
+the release run of commit 5ba163c, the same run as the table, on the
 schematics with the extracted mirror array.
 
 .. figure:: trim_code.png

@@ -108,16 +108,16 @@ simulations of the RTL, and the flow rows from the stock OpenROAD flow of the
 control logic.
 
 The tables were typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml --release` and `signoff run
-signoff/mirror_array.toml` on commit 41ae172. The release run ended with
-`SIGNOFF PASS bias_distributor: 3 passed; not applicable: logic, liberty,
-arcs, reference, rebuilt, goals`, and took 55.6 CPU-minutes (user and system
-time) and 10 minutes 30 seconds on 8 cores. The run of mirror_array ended
-`SIGNOFF PASS mirror_array: 6 passed; not applicable: lef, rebuilt, goals`
-in 16 CPU-seconds. CI runs both, so it needs about 56 CPU-minutes, against
-the plan's budget of 60 (about 28 minutes on 2 cores). Each cell is the worst
-figure at that corner, and a dash marks a row that the specification holds at
-fewer corners.
+signoff/bias_distributor.toml --release` on commit 5ba163c and `signoff run
+signoff/mirror_array.toml` on commit 41ae172, whose array is the same. The
+release run ended with `SIGNOFF PASS bias_distributor: 3 passed; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals`, and took 57.6
+CPU-minutes (user and system time) and 12 minutes 14 seconds on 8 cores. The
+run of mirror_array ended `SIGNOFF PASS mirror_array: 6 passed; not
+applicable: lef, rebuilt, goals` in 16 CPU-seconds. CI runs both, so it
+needs about 58 CPU-minutes, against the plan's budget of 60 (about 29 minutes
+on 2 cores). Each cell is the worst figure at that corner, and a dash marks a
+row that the specification holds at fewer corners.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -129,6 +129,39 @@ The trim rows run at 27 C and 1.8 V at each process corner. The mismatch rows
 are the sigma of 30 fixed-seed samples at each corner. The rows from offset_lo
 down are the project's own, beyond the locked ones.
 
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| function_tt | at most 3 | % | 0.4202 | – | – | schematic, extracted mirror array |
+| function_corners | at most 30 | % | 0.4202 | 8.788 | 8.625 | schematic, extracted mirror array |
+| mismatch_lo | at most 0.6 | % | 0.3351 | 0.3826 | 0.2892 | schematic, extracted mirror array |
+| mismatch_hi | at most 0.6 | % | 0.1408 | 0.1608 | 0.1215 | schematic, extracted mirror array |
+| trim_lo | at most 2 | % | 0.2805 | 0.159 | 0.457 | schematic, extracted mirror array |
+| trim_hi | at most 2 | % | 0.42 | 0.02475 | 0.2985 | schematic, extracted mirror array |
+| trim_span_down | at least 20 | % | 23.17 | 23.17 | 23.17 | schematic, extracted mirror array |
+| trim_span_up | at least 20 | % | 21.7 | 21.7 | 21.7 | schematic, extracted mirror array |
+| compliance | at most 1 | % | – | 0.04687 | – | schematic, extracted mirror array |
+| supply | at most 0.5 | % | 0.01087 | 0.02178 | 0.009917 | schematic, extracted mirror array |
+| phase_margin_lo | at least 55 | deg | 72.54 | 69.07 | 75.44 | schematic, extracted mirror array |
+| phase_margin_hi | at least 55 | deg | 72.36 | 68.82 | 75.31 | schematic, extracted mirror array |
+| startup_ramp | at most 20 | us | 0.8157 | 2.185 | 0.5927 | schematic, extracted mirror array |
+| startup_pd | at most 20 | us | 3.951 | 5.01 | 3.813 | schematic, extracted mirror array |
+| quiescent | at most 70 | uA | 37.15 | – | – | schematic, extracted mirror array |
+| model_agreement | at most 1 | % | 0.03193 | 0.03463 | 0.02568 | model against schematic, extracted mirror array |
+| logic_bench | at most 0 |  | 0 | – | – | RTL in Icarus |
+| logic_reset | at most 0 |  | 0 | – | – | RTL in Icarus |
+| flow_setup | at least 0 | ns | 10.72 | – | – | routed logic, OpenROAD flow |
+| flow_hold | at least 0 | ns | 0.1934 | – | – | routed logic, OpenROAD flow |
+| flow_route | at most 0 |  | 0 | – | – | routed logic, OpenROAD flow |
+| drift (stretch) | at most 4 | % | 1.064 | 1.119 | 1.171 | schematic, extracted mirror array |
+| range_settle (stretch) | at most 2 | us | 1.596 | 1.426 | 1.818 | schematic, extracted mirror array |
+| offset_lo | at most 0.2 | % | 0.002217 | 0.002752 | 0.001764 | schematic, extracted mirror array |
+| offset_hi | at most 0.2 | % | 3.492e-05 | 5.151e-05 | 2.71e-05 | schematic, extracted mirror array |
+| pd_outputs_off | at most 0.1 | uA | 0.00139 | 0.001237 | 0.002468 | schematic, extracted mirror array |
+| range_reached | at most 1 | % | 0.1423 | 0.2021 | 0.1399 | schematic, extracted mirror array |
+| pd_supply_off | at most 0.5 | uA | 0.02261 | 0.01814 | 0.0198 | schematic, extracted mirror array |
+| model_temp | at most 1 | % | 0.02193 | 0.02083 | 0.02375 | model against schematic, extracted mirror array |
+| model_compliance | at most 0.5 | % | 0.006332 | 0.007459 | 0.004686 | model against schematic, extracted mirror array |
+
 offset_lo and offset_hi see the drawn source buses of the extracted array. On
 the schematic alone, before the array was drawn, they read about 1e-8 %, which
 only restated the equal source straps of the schematic. The 10 uA range shows
@@ -137,7 +170,7 @@ there.
 
 The stretch row drift is met. R_SET of res_high_po alone moved the trimmed
 current by about +2.9 % at -40 C and -5.8 % at 125 C, and the diode under
-R_SET brings the worst change to about 1.2 %. The design notes give the three
+R_SET brings the worst change to 1.17 %. The design notes give the three
 attempts and their figures.
 
 Every DC operating point is found by Newton iteration from the state that a
