@@ -66,6 +66,7 @@ SEED_NODES = {
     "": ("vgp", "vcp", "vbp", "vr", "vbn", "vcn", "vcn2", "vgn", "vcns"),
     "xota.": ("f1", "f2", "nb1", "np1", "o1", "tail", "s1", "s2"),
     "xrs.": ("nsw", "nr1", "ys"),
+    "xvi.": ("rd",),
 }
 # 10 us from zero covers the start-up at every corner; 200 ns steps are enough for a seed
 SETTLE_TRAN = "tran 200n 10u uic"

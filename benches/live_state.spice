@@ -5,11 +5,14 @@
 * ngspice's transient op, and a transient-op point can be accepted with KCL broken. The defaults are
 * the tt values, referred to the supply on the PMOS side. Every DC bench still checks VR.
 * One node a line, because ngspice refuses a line that names a node missing from the deck.
+* From such a seed Newton can still take more than the default 100 iterations at ss_cold, most
+* of them on the leakage-held nodes of the off DAC bits and the range switch, so the limit is 500.
+.option itl1=500
 .param seed_vgp={vdd-0.958} seed_vcp={vdd-1.110} seed_vbp={vdd-0.952} seed_vr=1.2
 .param seed_vbn=0.666 seed_vcn=0.954 seed_vcn2=0.768 seed_vgn=0.70 seed_vcns=0
 .param seed_f1={vdd-0.199} seed_f2={vdd-0.198} seed_nb1={vdd-0.185} seed_np1={vdd-0.188}
 .param seed_o1=0.607 seed_tail=0.539 seed_s1=0.160 seed_s2=0.162
-.param seed_nsw={vdd-0.428} seed_nr1={vdd-0.605} seed_ys=0
+.param seed_nsw={vdd-0.428} seed_nr1={vdd-0.605} seed_ys=0 seed_rd=0.74
 
 * bias nodes
 .nodeset v(xdut.vgp)={seed_vgp}
@@ -34,3 +37,5 @@
 .nodeset v(xdut.xrs.nsw)={seed_nsw}
 .nodeset v(xdut.xrs.nr1)={seed_nr1}
 .nodeset v(xdut.xrs.ys)={seed_ys}
+* the diode node under R_SET
+.nodeset v(xdut.xvi.rd)={seed_rd}

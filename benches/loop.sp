@@ -40,7 +40,7 @@ IPROBE 0 vgp dc 0 ac 0
 .param seed_vbn=0.666 seed_vcn=0.954 seed_vcn2=0.768 seed_vgn=0.70 seed_vcns=0
 .param seed_f1={vdd-0.199} seed_f2={vdd-0.198} seed_nb1={vdd-0.185} seed_np1={vdd-0.188}
 .param seed_o1=0.607 seed_tail=0.539 seed_s1=0.160 seed_s2=0.162
-.param seed_nsw={vdd-0.428} seed_nr1={vdd-0.605} seed_ys=0
+.param seed_nsw={vdd-0.428} seed_nr1={vdd-0.605} seed_ys=0 seed_rd=0.74
 .nodeset v(vgp)={seed_vgp} v(vcp)={seed_vcp} v(vbp)={seed_vbp} v(vr)={seed_vr}
 .nodeset v(vbn)={seed_vbn} v(vcn)={seed_vcn} v(vcn2)={seed_vcn2} v(vgn)={seed_vgn}
 .nodeset v(vcns)={seed_vcns}
@@ -48,9 +48,11 @@ IPROBE 0 vgp dc 0 ac 0
 .nodeset v(xdut_ota.np1)={seed_np1} v(xdut_ota.o1)={seed_o1} v(xdut_ota.tail)={seed_tail}
 .nodeset v(xdut_ota.s1)={seed_s1} v(xdut_ota.s2)={seed_s2}
 .nodeset v(xdut_rs.nsw)={seed_nsw} v(xdut_rs.nr1)={seed_nr1} v(xdut_rs.ys)={seed_ys}
+.nodeset v(xdut_vi.rd)={seed_rd}
+.option itl1=500
 
 .save v(vgp) i(vprobe) v(vr) v(vcns) i(vm0)
-.save v(vgp) v(vcp) v(vbp) v(vr) v(vbn) v(vcn) v(vcn2) v(vgn) v(vcns) v(xdut_ota.f1) v(xdut_ota.f2) v(xdut_ota.nb1) v(xdut_ota.np1) v(xdut_ota.o1) v(xdut_ota.tail) v(xdut_ota.s1) v(xdut_ota.s2) v(xdut_rs.nsw) v(xdut_rs.nr1) v(xdut_rs.ys)
+.save v(vgp) v(vcp) v(vbp) v(vr) v(vbn) v(vcn) v(vcn2) v(vgn) v(vcns) v(xdut_ota.f1) v(xdut_ota.f2) v(xdut_ota.nb1) v(xdut_ota.np1) v(xdut_ota.o1) v(xdut_ota.tail) v(xdut_ota.s1) v(xdut_ota.s2) v(xdut_rs.nsw) v(xdut_rs.nr1) v(xdut_rs.ys) v(xdut_vi.rd)
 
 .control
 let pm = vector(2)
@@ -74,6 +76,10 @@ while range lt 2
   end
   foreach node nsw nr1 ys
     let seed = v(xdut_rs.$node)[length(v(xdut_rs.$node)) - 1]
+    alterparam seed_$node = $&seed
+  end
+  foreach node rd
+    let seed = v(xdut_vi.$node)[length(v(xdut_vi.$node)) - 1]
     alterparam seed_$node = $&seed
   end
   reset

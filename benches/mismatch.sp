@@ -25,7 +25,7 @@ XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 .include live_state.spice
 
 .save v(xdut.vr) i(vm0) i(vm1) i(vm2) i(vm3)
-.save v(xdut.vgp) v(xdut.vcp) v(xdut.vbp) v(xdut.vr) v(xdut.vbn) v(xdut.vcn) v(xdut.vcn2) v(xdut.vgn) v(xdut.vcns) v(xdut.xota.f1) v(xdut.xota.f2) v(xdut.xota.nb1) v(xdut.xota.np1) v(xdut.xota.o1) v(xdut.xota.tail) v(xdut.xota.s1) v(xdut.xota.s2) v(xdut.xrs.nsw) v(xdut.xrs.nr1) v(xdut.xrs.ys)
+.save v(xdut.vgp) v(xdut.vcp) v(xdut.vbp) v(xdut.vr) v(xdut.vbn) v(xdut.vcn) v(xdut.vcn2) v(xdut.vgn) v(xdut.vcns) v(xdut.xota.f1) v(xdut.xota.f2) v(xdut.xota.nb1) v(xdut.xota.np1) v(xdut.xota.o1) v(xdut.xota.tail) v(xdut.xota.s1) v(xdut.xota.s2) v(xdut.xrs.nsw) v(xdut.xrs.nr1) v(xdut.xrs.ys) v(xdut.xvi.rd)
 
 .control
 * 10 uA range, Newton seeded by a start-up at this state (the settle lines of benches/dc_points.py)
@@ -41,6 +41,10 @@ foreach node f1 f2 nb1 np1 o1 tail s1 s2
 end
 foreach node nsw nr1 ys
   let seed = v(xdut.xrs.$node)[length(v(xdut.xrs.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+foreach node rd
+  let seed = v(xdut.xvi.$node)[length(v(xdut.xvi.$node)) - 1]
   alterparam seed_$node = $&seed
 end
 reset
@@ -77,6 +81,10 @@ foreach node f1 f2 nb1 np1 o1 tail s1 s2
 end
 foreach node nsw nr1 ys
   let seed = v(xdut.xrs.$node)[length(v(xdut.xrs.$node)) - 1]
+  alterparam seed_$node = $&seed
+end
+foreach node rd
+  let seed = v(xdut.xvi.$node)[length(v(xdut.xvi.$node)) - 1]
   alterparam seed_$node = $&seed
 end
 reset
