@@ -105,7 +105,7 @@ resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, high resistors and
 capacitors). The typical figure is the tt one. Every figure comes from
 ngspice simulations of the blocks' schematics with the mirror array
 extracted from its drawn layout (resistance and capacitance), in the
-release run of commit 5ba163c (`signoff run signoff/bias_distributor.toml
+release run of commit c342f57 (`signoff run signoff/bias_distributor.toml
 --release`), unless the Source column says otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
 the mismatch rows are the sigma of 30 fixed-seed samples.
 
@@ -270,9 +270,9 @@ the sign-off configuration, and its Source column says what was simulated.
      - schematic, extracted mirror array
    * - model_agreement
      - Verilog-A model against transistors on output current, every trim code, both ranges
-     - 0.02568
-     - 0.03193
-     - 0.03463
+     - 0.02569
+     - 0.03194
+     - 0.03467
      - %
      - model against schematic, extracted mirror array
    * - logic_bench
@@ -335,7 +335,7 @@ the sign-off configuration, and its Source column says what was simulated.
      - largest difference between any two outputs over their mean, 40 uA range, nominal models with the extracted source buses of the drawn array
      - 2.71e-05
      - 3.492e-05
-     - 5.151e-05
+     - 4.646e-05
      - %
      - schematic, extracted mirror array
    * - pd_outputs_off
@@ -369,8 +369,8 @@ the sign-off configuration, and its Source column says what was simulated.
    * - model_compliance
      - Verilog-A model against transistors with every output held at 0.55 V and at VDD - 0.2 V, code 16, both ranges
      - 0.004686
-     - 0.006332
-     - 0.007459
+     - 0.006339
+     - 0.007504
      - %
      - model against schematic, extracted mirror array
 
@@ -467,7 +467,7 @@ transistors. `make model-records RUN='...'` runs the compiled model in
 ngspice with the parameters that the model bench took at each sign-off corner,
 over every trim code in both ranges and from -40 to 125 C in steps of 1 C,
 with the outputs held at 0.9 V. The records here use the parameters of the
-release run of commit 5ba163c. The drift of each corner is that of its own
+release run of commit c342f57. The drift of each corner is that of its own
 trimmed code, the code that the trim testbench picked at 27 C.
 
 .. include:: model_records.rst
@@ -475,7 +475,7 @@ trimmed code, the code that the trim testbench picked at 27 C.
 .. figure:: model_drift.png
 
    Change of the trimmed output current with temperature at each sign-off
-   corner's process, from the model (release run of commit 5ba163c). Both
+   corner's process, from the model (release run of commit c342f57). Both
    ranges follow the same curve, because the model's temperature terms are
    those of I_R.
 
@@ -483,7 +483,7 @@ Plots
 -----
 
 The plots are drawn by scripts/datasheet_plots.py from the bench outputs of
-the release run of commit 5ba163c, the same run as the table, on the
+the release run of commit c342f57, the same run as the table, on the
 schematics with the extracted mirror array.
 
 .. figure:: trim_code.png

@@ -322,6 +322,17 @@ on the working tree after commit 5218d74):
 - trim and drift: no point left on the fallback; the trim errors move by at
   most 0.0013 % and the drift by 0.002 %.
 
+After R_SET gained its diode, the CI run of commit ce3437a still fell back at
+ss_cold in 12 of the 31 mismatch runs, in one operating point of the loop
+testbench and at one point of the drift search. The diode node under R_SET
+was not seeded, and from a settled seed Newton can need more than the default
+100 iterations. That node is now seeded as well, and the DC testbenches allow
+500 iterations (itl1). The loop, mismatch, drift, model and trim testbenches
+at ss_cold then found every point without the fallback (`signoff sim
+signoff/bias_distributor.toml BENCH --corner ss_cold` on commit c342f57), and
+offset_hi of the nominal draw at ss_cold moved from 5.15e-5 % on the
+fallback to 4.65e-5 %.
+
 Inner loop of the self-biased OTA
 ---------------------------------
 

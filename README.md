@@ -108,16 +108,18 @@ simulations of the RTL, and the flow rows from the stock OpenROAD flow of the
 control logic.
 
 The tables were typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml --release` on commit 5ba163c and `signoff run
+signoff/bias_distributor.toml --release` on commit c342f57 and `signoff run
 signoff/mirror_array.toml` on commit 41ae172, whose array is the same. The
 release run ended with `SIGNOFF PASS bias_distributor: 3 passed; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`, and took 57.6
-CPU-minutes (user and system time) and 12 minutes 14 seconds on 8 cores. The
+applicable: logic, liberty, arcs, reference, rebuilt, goals`, and took 45.2
+CPU-minutes (user and system time) and 8 minutes 57 seconds on 8 cores. The
 run of mirror_array ended `SIGNOFF PASS mirror_array: 6 passed; not
-applicable: lef, rebuilt, goals` in 16 CPU-seconds. CI runs both, so it
-needs about 58 CPU-minutes, against the plan's budget of 60 (about 29 minutes
-on 2 cores). Each cell is the worst figure at that corner, and a dash marks a
-row that the specification holds at fewer corners.
+applicable: lef, rebuilt, goals` in 16 CPU-seconds. The whole of .ci/run on
+the previous DC seeds (commit ce3437a, clean clone, empty HOME) took 56.6
+CPU-minutes and 12 minutes 16 seconds on 8 cores, against the plan's budget of
+60 CPU-minutes; the seeds of commit c342f57 save about 12 more. Each cell is
+the worst figure at that corner, and a dash marks a row that the
+specification holds at fewer corners.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -146,7 +148,7 @@ down are the project's own, beyond the locked ones.
 | startup_ramp | at most 20 | us | 0.8157 | 2.185 | 0.5927 | schematic, extracted mirror array |
 | startup_pd | at most 20 | us | 3.951 | 5.01 | 3.813 | schematic, extracted mirror array |
 | quiescent | at most 70 | uA | 37.15 | – | – | schematic, extracted mirror array |
-| model_agreement | at most 1 | % | 0.03193 | 0.03463 | 0.02568 | model against schematic, extracted mirror array |
+| model_agreement | at most 1 | % | 0.03194 | 0.03467 | 0.02569 | model against schematic, extracted mirror array |
 | logic_bench | at most 0 |  | 0 | – | – | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 | – | – | RTL in Icarus |
 | flow_setup | at least 0 | ns | 10.72 | – | – | routed logic, OpenROAD flow |
@@ -155,12 +157,12 @@ down are the project's own, beyond the locked ones.
 | drift (stretch) | at most 4 | % | 1.064 | 1.119 | 1.171 | schematic, extracted mirror array |
 | range_settle (stretch) | at most 2 | us | 1.596 | 1.426 | 1.818 | schematic, extracted mirror array |
 | offset_lo | at most 0.2 | % | 0.002217 | 0.002752 | 0.001764 | schematic, extracted mirror array |
-| offset_hi | at most 0.2 | % | 3.492e-05 | 5.151e-05 | 2.71e-05 | schematic, extracted mirror array |
+| offset_hi | at most 0.2 | % | 3.492e-05 | 4.646e-05 | 2.71e-05 | schematic, extracted mirror array |
 | pd_outputs_off | at most 0.1 | uA | 0.00139 | 0.001237 | 0.002468 | schematic, extracted mirror array |
 | range_reached | at most 1 | % | 0.1423 | 0.2021 | 0.1399 | schematic, extracted mirror array |
 | pd_supply_off | at most 0.5 | uA | 0.02261 | 0.01814 | 0.0198 | schematic, extracted mirror array |
 | model_temp | at most 1 | % | 0.02193 | 0.02083 | 0.02375 | model against schematic, extracted mirror array |
-| model_compliance | at most 0.5 | % | 0.006332 | 0.007459 | 0.004686 | model against schematic, extracted mirror array |
+| model_compliance | at most 0.5 | % | 0.006339 | 0.007504 | 0.004686 | model against schematic, extracted mirror array |
 
 offset_lo and offset_hi see the drawn source buses of the extracted array. On
 the schematic alone, before the array was drawn, they read about 1e-8 %, which
