@@ -111,7 +111,7 @@ crossings, because the typical corner alone holds the untrimmed accuracy.
 .. results table begin
 
 The table below is typed out by scripts/crossings_table.py from the rows of ``make crossings``
-on commit 90efe03. A figure in bold is missed, and a dash marks a crossing where the row is not run.
+on commit 7843b1f. A figure in bold is missed, and a dash marks a crossing where the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ on commit 90efe03. A figure in bold is missed, and a dash marks a crossing where
      - phase_margin_lo
      - at least 55 deg
      - 69.77
-     - 75.15
+     - 75.14
      - 73.88
      - 71.86
      - 70.99
@@ -212,7 +212,7 @@ on commit 90efe03. A figure in bold is missed, and a dash marks a crossing where
      - 69.52
      - 75.04
      - 73.68
-     - 71.72
+     - 71.71
      - 70.7
      - 69.62
      - met

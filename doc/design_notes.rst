@@ -155,8 +155,8 @@ After the change, the function, trim, compliance, supply, loop, startup,
 quiescent, mismatch, model and settle benches were each run at tt, ss_cold and
 ff_hot, and every row held. The closest to their limits were mismatch_lo
 (0.383 % at ss_cold), phase_margin_hi (68.8 deg at ss_cold) and range_settle
-(1.82 us at ff_hot). `make crossings` on commit 90efe03 then met all 76
-rows of the crossings. The untrimmed error there reads at most 18.3 %
+(1.82 us at ff_hot). `make crossings` on commit 90efe03, and again on commit 7843b1f
+with the seeds of the diode node, then met all 76 rows of the crossings. The untrimmed error there reads at most 18.3 %
 (sf_cold), against 20.8 % before, and 13.9 % and 14.1 % where the passives
 run against the process (ss_cold_rhigh and ff_hot_rlow).
 
