@@ -252,7 +252,8 @@ def solve(points, name):
     """Solve the operating points (temp, range, code), each (temp, range) seeded by a start-up.
 
     A point that still falls back to ngspice's transient op is solved again from a start-up at its
-    own state, because a transient-op point can be accepted with KCL broken.
+    own state, and one that falls back even then is refused, because a transient-op point can be
+    accepted with KCL broken.
     """
     solved = solve_once(points, name)
     retry = [point for point in points if solved[key(*point)].transient]
@@ -260,12 +261,11 @@ def solve(points, name):
         print(f"note: {len(retry)} points fell back to a transient op; solving them from their own start-up")
         solved.update(solve_once(retry, f"{name}_retry", every=True))
 
-    # Report what still fell back and then hold every point to the live state
-    for (temp, range_bit, code), point in sorted(solved.items()):
-        if point.transient:
-            print(
-                f"note: {temp:g} C, range {range_bit}, code {code} fell back to a transient op "
-                f"(VR {point.vr:.4f} V)"
-            )
+    # Refuse a point that falls back even from its own start-up
+    still = [name for name, point in sorted(solved.items()) if point.transient]
+    if still:
+        raise PointError(
+            f"{len(still)} points fall back to a transient op from their own start-up, first {still[0]}"
+        )
     check_live(solved)
     return solved

@@ -37,13 +37,14 @@ TEMPS = (-40.0, 27.0, 125.0)
 RSET_PREFIX = "xrset"
 
 # seed nodes that the V-to-I stage run lacks
-VI_ABSENT = ("vgn)", "vcns)", "xrs.")
+VI_ABSENT = ("vgn", "vcns", "xrs.")
 
 # mirror half of mirror_array, the load of the DAC run
 HALF = "sky130_fd_pr__nfet_01v8 w=10 l=10 ad=3 as=3 pd=20.6 ps=20.6"
 
 FIELD = re.compile(rf"(\w+)=({NUMBER})")
 PRINTED = re.compile(rf"(\S+) = ({NUMBER})")
+SEEDED = re.compile(r"\.nodeset v\(xdut\.([\w.]+)\)=")
 
 HEAD = """\
 * Bias distributor model bench, {title}
@@ -125,10 +126,15 @@ def rset_string():
 
 
 def live_seed(prefix, absent=()):
-    """Return the live-state seeds for bias nodes under prefix ("xdut." or ""), less absent nodes."""
+    """Return the live-state seeds for bias nodes under prefix ("xdut." or ""), less absent nodes.
+
+    absent names nodes (vgn) or whole instances (xrs.) that a block run lacks.
+    """
     lines = []
     for line in LIVE.read_text(encoding="utf-8").splitlines():
-        if any(f"v(xdut.{node}" in line for node in absent):
+        node = SEEDED.match(line)
+        if node and any(node.group(1) == name or node.group(1).startswith(name) and name.endswith(".")
+                        for name in absent):
             continue
         lines.append(line.replace("v(xdut.", f"v({prefix}"))
     return "\n".join(lines) + "\n"
@@ -234,7 +240,7 @@ def dac_ratio(vdd, temp):
     body = VI_STAGE.format(vdd=vdd, rset=rset_string()) + bits
     body += "XDAC vdd 0 vgp vcp iref b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 enb trim_dac\n"
     body += f"VMD iref vgn 0\nXMD vgn vgn 0 0 {HALF}\n"
-    body += live_seed("", ("vcns)", "xrs.")) + ".save v(vr) i(vmset) i(vmd)\n"
+    body += live_seed("", ("vcns", "xrs.")) + ".save v(vr) i(vmset) i(vmd)\n"
     point = "\n".join([f"option temp = {temp:g}", "op",
                        echo("point_dac", [("vr", "v(vr)"), ("ir", "i(vmset)"), ("iref", "i(vmd)")])])
     (_, fields), = run_deck("model_dac", "trim DAC at code 16", body, [point], vdd)
@@ -249,7 +255,7 @@ def array(vdd, temp, reference):
     body += "XRS vdd 0 vgp vcp vcns rng rngb range_switch\n"
     body += f"IREF vdd iref {reference:.9e}\n"
     body += "XMA 0 iref vcn vcns out0 out1 out2 out3 mirror_array\n"
-    body += FORCED + live_seed("", ("vgn)",)) + ".save v(vr) " + " ".join(f"i(vm{output})" for output in range(OUTPUT_COUNT)) + "\n"
+    body += FORCED + live_seed("", ("vgn",)) + ".save v(vr) " + " ".join(f"i(vm{output})" for output in range(OUTPUT_COUNT)) + "\n"
     points = []
     for range_bit in (0, 1):
         for vout in (V_LOW, V_MID, vdd - HEADROOM):

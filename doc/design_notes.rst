@@ -112,14 +112,17 @@ res_high_po by -2.84 % and +6.11 %, res_generic_po by -5.59 % and +9.55 % and
 res_generic_nd by -9.23 % and +14.56 %, while res_xhigh_po stayed within
 0.07 %.
 
-R_SET is therefore built as 46.6 kOhm of res_high_po (three segments, w 2.85
+R_SET is therefore built as 43.3 kOhm of res_high_po (three segments, w 2.85
 um, l 125.4 um) over a diode-connected nfet_01v8 (W/L 6/4) to VSS, so that
-I_R = (VR - V_GS) / R. The diode carries the whole 10 uA near its
-zero-temperature-coefficient point, where V_GS falls by about 0.25 mV/K. The
-0.46 V across the resistor then rises by just the fraction that the poly body
-gains, and the first-order drift cancels. V_GS moves by about 16 mV from tt to
-the ss or ff library, and it also takes up part of the sheet-resistance
-spread, so the untrimmed error at the corners falls as well. The model bench copies
+I_R = (VR - V_GS) / R. The diode carries the whole 10 uA above threshold
+(gm/ID 8.5 and V_GS 0.769 V at tt), where V_GS falls by 0.247 mV/K from -40 to
+27 C and by 0.225 mV/K from 27 to 125 C. The 0.43 V across the resistor then
+rises by about the fraction that the poly body gains, and the first-order
+drift cancels. V_GS reads 0.812 V at ss_cold and 0.719 V at ff_hot, so the
+diode also takes up part of the sheet-resistance spread of those corners and
+the untrimmed error there falls as well. These operating points were read
+from the seeded DC point of the mismatch testbench's nominal draw and from
+seeded points at -40, 27 and 125 C at tt, on commit c342f57. The model bench copies
 the diode together with the resistor segments, because every instance whose
 name starts with XRSET is part of the string.
 
@@ -165,7 +168,7 @@ diode (nfet_01v8, W/L 40/2, in weak inversion) under 140 kOhm of res_high_po
 as a second leg from VR, beside 224 kOhm of plain res_high_po, so that 46 % of
 I_R rises with temperature. Its drift read 0.95, 0.97 and 1.02 % at tt,
 ss_cold and ff_hot, and every row above held, but it takes 364 kOhm of poly
-against 46.6 kOhm, and its untrimmed error at ss_cold and ff_hot was 14.7 %
+against 43.3 kOhm, and its untrimmed error at ss_cold and ff_hot was 14.7 %
 and 12.5 %.
 
 Slow DC operating points

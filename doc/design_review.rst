@@ -205,7 +205,7 @@ case in every sign-off run.
        -40 C and -5.8 % at 125 C, and no kit resistor that ngspice simulates
        with its temperature coefficient has a negative one to cancel it.
      - low
-     - R_SET is 46.6 kOhm of res_high_po over a diode-connected nfet_01v8
+     - R_SET is 43.3 kOhm of res_high_po over a diode-connected nfet_01v8
        (W/L 6/4), so I_R = (VR - V_GS) / R and the falling V_GS cancels the
        poly body's coefficient to first order.
      - drift at tt, ss_cold and ff_hot, and model_temp, whose bench copies

@@ -148,13 +148,13 @@ XMPASS_68 NP VGP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.45 as=0.45 pd=3.
 XMPASSC_68 VR VCP NP VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.45 as=0.45 pd=3.6 ps=3.6
 * end of pass units
 
-* R_SET, 46.6 kOhm of res_high_po 2.85 um wide in three segments over a diode-connected NMOS
-* The diode's V_GS falls by about 0.25 mV/K at 10 uA, so the 0.46 V across the resistor rises
+* R_SET, 43.3 kOhm of res_high_po over a diode-connected NMOS, I_R = (VR - V_GS) / R
+* The diode's V_GS falls by about 0.24 mV/K at 10 uA, so the 0.43 V across the resistor rises
 * with temperature and cancels the +0.51e-3 /K of the poly body to first order.
-XRSET1 VR R1 VSS sky130_fd_pr__res_high_po w=2.85 l=125.4
-XRSET2 R1 R2 VSS sky130_fd_pr__res_high_po w=2.85 l=125.4
-XRSET3 R2 RD VSS sky130_fd_pr__res_high_po w=2.85 l=125.4
-XRSETD RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRSET1 VR R1 VSS sky130_fd_pr__res_high_po w=2.85 l=125.4 $ 14.4 kOhm, at the 2.85 um least width of R_SET
+XRSET2 R1 R2 VSS sky130_fd_pr__res_high_po w=2.85 l=125.4 $ same segment
+XRSET3 R2 RD VSS sky130_fd_pr__res_high_po w=2.85 l=125.4 $ three segments set 10 uA with 0.43 V across them at tt
+XRSETD RD RD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 8.5 at tt, V_GS 0.77 V, where dV_GS/dT is 0.43 V times the poly coefficient
 
 * Miller capacitor with nulling resistor across the pass stack
 XCC VGP CZ sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, unity-gain frequency near 2 MHz at tt

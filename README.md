@@ -28,7 +28,7 @@ common-centroid on their own. Dummies close each row.
           | ota_fc   +-------->| vi_stage            |
           | (-) (+)  |         | pass stack, Cc + Rz |
           +------^---+         | start-up, clamps    |
-                 |     VR      | R_SET 46.6k + diode |
+                 |     VR      | R_SET 43.3k + diode |
                  +-------------+---------------------+
             VGP, VCP, VBN, VBP
    +---------------+----------------+-----------------+
