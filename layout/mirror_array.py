@@ -2,25 +2,14 @@
 """Mirror array layout"""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import (DIFF, LI, MET1, MET2, MET3, MET4, NSDM, POLY, PSDM, TAP, Drawing)  # noqa: E402
 from placement import CENTRE, COLUMNS, DUMMY_COLUMNS, cascode_gate_net, drain_net, placement  # noqa: E402
-
-# SKY130 layers
-DIFF, TAP, POLY = (65, 20), (65, 44), (66, 20)
-LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
-MET1, VIA, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
-MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
-
-GRID = 0.005
 
 # Column pitch 13 um: a 10 um device with 3 um between columns for the gate contacts and risers
 PITCH = 13.0
@@ -47,65 +36,6 @@ RISER_DX = (1.0, 3.0)
 TRACKS = ["VSS", "IOUT0", "VSS", "IOUT1", "VSS", "IREF", "VSS", "IOUT2", "VSS", "IOUT3", "VSS"]
 TRACK_WIDTH = 1.0
 TRACK_PITCH = 1.8
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(self, layer, size, space, x0, y0, x1, y1):
-        """Fill a box with as many centred cuts as fit."""
-        pitch = size + space
-        count_x = max(1, int(math.floor((x1 - x0 - size) / pitch + 1e-9)) + 1)
-        count_y = max(1, int(math.floor((y1 - y0 - size) / pitch + 1e-9)) + 1)
-        start_x = snap(x0 + (x1 - x0 - (count_x - 1) * pitch - size) / 2)
-        start_y = snap(y0 + (y1 - y0 - (count_y - 1) * pitch - size) / 2)
-        for i in range(count_x):
-            for j in range(count_y):
-                x = start_x + i * pitch
-                y = start_y + j * pitch
-                self.rect(layer, x, y, x + size, y + size)
-
-    def licons(self, x0, y0, x1, y1):
-        self.cuts(LICON, 0.17, 0.17, x0, y0, x1, y1)
-
-    def mcons(self, x0, y0, x1, y1):
-        self.cuts(MCON, 0.17, 0.19, x0, y0, x1, y1)
-
-    def vias(self, x0, y0, x1, y1):
-        self.cuts(VIA, 0.15, 0.17, x0, y0, x1, y1)
-
-    def vias2(self, x0, y0, x1, y1):
-        self.cuts(VIA2, 0.20, 0.20, x0, y0, x1, y1)
-
-    def vias3(self, x0, y0, x1, y1):
-        self.cuts(VIA3, 0.20, 0.20, x0, y0, x1, y1)
-
-    def strip(self, x0, x1, y0, y1, met_y0, met_y1):
-        """Contact strip on diffusion: licons, li, mcons and met1."""
-        self.licons(x0 + 0.06, y0, x1 - 0.06, y1)
-        self.rect(LI, x0 - 0.02, y0, x1 + 0.02, y1)
-        self.mcons(x0 + 0.1, y0, x1 - 0.1, y1)
-        self.rect(MET1, x0, met_y0, x1, met_y1)
-
-    def poly_contact(self, x0, y0, x1, y1):
-        """Poly contacts under li in a box that the poly already covers."""
-        self.licons(x0, y0, x1, y1)
-        self.rect(NPC, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-        self.rect(LI, x0 - 0.03, y0 - 0.08, x1 + 0.03, y1 + 0.08)
-
-    def label(self, layer, text, x, y, half=0.25):
-        self.rect(PIN[layer], x - half, y - half, x + half, y + half)
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
 class Geometry:
