@@ -28,11 +28,15 @@ mirror: scripts/mirror_netlist.py layout/placement.py
 dac: scripts/unit_stacks.py
 	$(PYTHON) scripts/unit_stacks.py
 
-# Mirror array layout
-layout: build/gds/mirror_array.gds
+# Block layouts, one gdstk script a block
+DRAWN := $(filter-out draw placement render,$(basename $(notdir $(wildcard layout/*.py))))
 
-build/gds/mirror_array.gds: layout/mirror_array.py layout/placement.py
-	$(PYTHON) layout/mirror_array.py --output $@
+layout: $(foreach block,$(DRAWN),build/gds/$(block).gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON) $< --output $@
+
+build/gds/mirror_array.gds: layout/placement.py
 
 picture: build/gds/mirror_array.gds
 	$(PYTHON_EXE) layout/render.py --gds $< --output doc/mirror_array.png

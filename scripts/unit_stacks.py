@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Unit stacks of the trim DAC and the pass stack"""
+"""Unit stacks of the trim DAC, the pass stack and every PMOS copy"""
 
 import argparse
 import re
@@ -34,11 +34,23 @@ def bit_name(prefix, unit):
     return f"{prefix}_{unit:02d}"
 
 
-def unit_stacks(main_prefix, cascode_prefix, middle, drain, count, name):
+def middle_name(middle, unit):
+    """Every stack keeps its own middle node; the first keeps the group's name, which the benches probe."""
+    return middle if unit == 0 else f"{middle}_{unit:02d}"
+
+
+def unit_stacks(main_prefix, cascode_prefix, middle, drain, count, name,
+                source="VDD", main_gate="VGP", cascode_gate="VCP"):
+    """Stacks of a main unit under a cascode unit; a None prefix leaves that half out."""
     lines = []
     for unit in range(count):
-        lines.append(f"{name(main_prefix, unit)} {middle} VGP VDD VDD {PFET} {MAIN}")
-        lines.append(f"{name(cascode_prefix, unit)} {drain} VCP {middle} VDD {PFET} {CASCODE}")
+        node = middle_name(middle, unit) if main_prefix and cascode_prefix else middle
+        if main_prefix:
+            top = node if cascode_prefix else drain
+            lines.append(f"{name(main_prefix, unit)} {top} {main_gate} {source} VDD {PFET} {MAIN}")
+        if cascode_prefix:
+            bottom = node if main_prefix else source
+            lines.append(f"{name(cascode_prefix, unit)} {drain} {cascode_gate} {bottom} VDD {PFET} {CASCODE}")
     return lines
 
 
@@ -92,23 +104,41 @@ def netlist():
     return "\n".join(lines)
 
 
-def pass_units():
-    """The pass stack's units, spliced between the markers of the hand-written V-to-I stage."""
-    lines = [PASS_BEGIN]
-    lines += unit_stacks("XMPASS", "XMPASSC", "NP", "VR", PASS_UNITS, base_name)
-    lines.append(PASS_END)
+# Unit groups of the hand-written blocks, each spliced between its own markers:
+# file, label, main prefix, cascode prefix, source, main gate, middle, cascode gate, drain, units
+GROUPS = [
+    ("vi_stage", "pass", "XMPASS", "XMPASSC", "VDD", "VGP", "NP", "VCP", "VR", PASS_UNITS),
+    ("vi_stage", "start-up detector", "XMSDET", "XMSDETC", "VDD", "VGP", "NSD", "VCP", "SU", 14),
+    ("ota_fc", "bias copy", "XMBM", "XMBC", "VDD", "VGP", "NB1", "VCP", "VBN", 14),
+    ("ota_fc", "fold source F1", "XM3", None, "VDD", "VBP", "F1", None, "F1", 21),
+    ("ota_fc", "fold source F2", "XM4", None, "VDD", "VBP", "F2", None, "F2", 21),
+    ("ota_fc", "fold bias diode", "XMPB", "XMPBC", "VDD", "VBP", "NP1", "VCP", "VBP", 7),
+    ("ota_fc", "fold cascode O1", None, "XM5", "F1", None, "F1", "VCP", "O1", 7),
+    ("ota_fc", "fold cascode OUT", None, "XM6", "F2", None, "F2", "VCP", "OUT", 7),
+    ("cascode_bias", "VCP replica cascode", None, "XMPC", "YP", None, "YP", "VCP", "VCP", 7),
+    ("cascode_bias", "VCN replica copy", "XMNM1", "XMNC1", "VDD", "VGP", "NN1", "VCP", "VCN", 14),
+    ("cascode_bias", "VCN2 replica copy", "XMNM2", "XMNC2", "VDD", "VBP", "NN2", "VCP", "VCN2", 7),
+    ("range_switch", "replica copy", "XMRM", "XMRC", "NSW", "VGP", "NR1", "VCP", "VCNS", 14),
+]
+
+
+def group_units(group):
+    _, label, main, cascode, source, main_gate, middle, cascode_gate, drain, count = group
+    lines = [f"* {label} units, typed out by scripts/unit_stacks.py"]
+    lines += unit_stacks(main, cascode, middle, drain, count, base_name,
+                         source=source, main_gate=main_gate, cascode_gate=cascode_gate)
+    lines.append(f"* end of {label} units")
     return "\n".join(lines)
 
 
-PASS_BEGIN = "* pass units, typed out by scripts/unit_stacks.py"
-PASS_END = "* end of pass units"
-
-
-def splice(text, block):
-    pattern = re.compile(re.escape(PASS_BEGIN) + r"\n.*?" + re.escape(PASS_END), re.S)
+def splice(text, group):
+    label = group[1]
+    begin = f"* {label} units, typed out by scripts/unit_stacks.py"
+    end = f"* end of {label} units"
+    pattern = re.compile(re.escape(begin) + r"\n(?:.*?\n)?" + re.escape(end), re.S)
     if len(pattern.findall(text)) != 1:
-        raise SystemExit("unit_stacks: the V-to-I stage must hold the pass-unit markers exactly once")
-    return pattern.sub(lambda match: block, text)
+        raise SystemExit(f"unit_stacks: the markers of the {label} units must stand exactly once")
+    return pattern.sub(lambda match: group_units(group), text)
 
 
 def check_units(text):
@@ -127,7 +157,7 @@ def check_units(text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dac", default="ip/trim_dac.spice")
-    parser.add_argument("--vi-stage", default="ip/vi_stage.spice")
+    parser.add_argument("--ip", default="ip")
     arguments = parser.parse_args()
 
     # Count the DAC unit stacks
@@ -139,10 +169,16 @@ def main():
     Path(arguments.dac).write_text(text)
     print(f"unit_stacks: wrote {arguments.dac}")
 
-    # Splice the pass units into the V-to-I stage
-    path = Path(arguments.vi_stage)
-    path.write_text(splice(path.read_text(), pass_units()))
-    print(f"unit_stacks: wrote {PASS_UNITS} pass units into {path}")
+    # Splice the unit groups into the hand-written blocks
+    for block in dict.fromkeys(group[0] for group in GROUPS):
+        path = Path(arguments.ip) / f"{block}.spice"
+        text = path.read_text()
+        groups = [group for group in GROUPS if group[0] == block]
+        for group in groups:
+            text = splice(text, group)
+        path.write_text(text)
+        units = sum(group[-1] for group in groups)
+        print(f"unit_stacks: wrote {units} units in {len(groups)} groups into {path}")
 
 
 if __name__ == "__main__":
