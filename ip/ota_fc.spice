@@ -35,9 +35,11 @@ XMBC_13 VBN VCP NB1_13 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.45 as=0.45 p
 * end of bias copy units
 XMBD VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ 0.125 uA/sq, moderate inversion, V_GS near 0.66 V at tt
 
-* input pair, 2 uA a side, 20/2 for 1 mV offset
-XM1 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 $ weak inversion, 40 um2 so that the offset sigma stays under 1 mV
-XM2 F2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=41 ps=41 $ matched to XM1
+* input pair, 2 uA a side, two 10/2 halves each for 1 mV offset
+XM1 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, two halves of 20 um2 so that the offset sigma stays under 1 mV
+XM1_01 F1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half, drawn ABBA with XM2
+XM2 F2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM1
+XM2_01 F2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM1_01
 
 * tail, twice the diode
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $ one unit of the diode, V_DS above 0.45 V with the inputs at 1.2 V
