@@ -16,11 +16,14 @@ netlists: ctrl mirror dac
 
 ctrl: ip/bias_ctrl.spice
 
-build/ctrl/bias_ctrl.syn.v: rtl/bias_ctrl.sv scripts/synth_ctrl.tcl
-	yosys -q -c scripts/synth_ctrl.tcl
+# The simulated logic is the routed logic, cell for cell
+ROUTED := build/flow/results/sky130hd/bias_ctrl/base/6_final.v
 
-ip/bias_ctrl.spice: build/ctrl/bias_ctrl.syn.v scripts/ctrl_netlist.py
-	$(PYTHON) scripts/ctrl_netlist.py
+$(ROUTED): rtl/bias_ctrl.sv flow/config.mk flow/constraint.sdc flow/timing.tcl flow/run_flow.py
+	$(PYTHON) flow/run_flow.py
+
+ip/bias_ctrl.spice: $(ROUTED) scripts/ctrl_netlist.py
+	$(PYTHON) scripts/ctrl_netlist.py --netlist $(ROUTED)
 
 mirror: scripts/mirror_netlist.py layout/placement.py
 	$(PYTHON) scripts/mirror_netlist.py
@@ -118,6 +121,19 @@ build/crossings/%.txt:
 # Results table of doc/crossings.rst from the last crossings run
 crossings-table:
 	$(PYTHON) scripts/crossings_table.py
+
+# Line transient and power-down glitch at the sign-off corners, outside CI
+TRANSIENT_CORNERS := tt ss_cold ff_hot
+
+.PHONY: transients
+transients: netlists layout model
+	@test -n "$(RUN)" || { echo "transients: name the run, for example RUN='the run of commit abc1234'"; exit 1; }
+	@rm -rf build/transients && mkdir -p build/transients
+	@for corner in $(TRANSIENT_CORNERS); do \
+		signoff sim transients/transients.toml transients -j 1 --corner $$corner --out build/transients/$$corner \
+			> build/transients/$$corner.txt 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/transients_table.py --name "$(RUN)"
 
 pending:
 	@echo "signoff/pending:"

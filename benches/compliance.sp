@@ -2,8 +2,10 @@
 
 .include ../ip/bias_distributor.spice
 
-* supply and pins through real source impedance
-VDD vdd 0 {vdd}
+* supply ramp and pins through real source impedance
+* Each sweep starts up from zero and settles for 50 us first, because a DC operating point at
+* full supply falls back to a transient op at ss_cold.
+VDD vdd 0 pwl(0 0 10u {vdd})
 VREFS vrefs 0 1.2
 RREF vrefs vref 10k
 RPD pd 0 1k
@@ -20,7 +22,7 @@ XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 * every output forced by one source through its own ammeter
 * The sweep is a 2 ms ramp, not a dc sweep, because every dc point of this circuit falls back
 * to gmin stepping (about a second each). The ramp's charge current is near 0.1 nA.
-VFORCE force 0 pwl(0 0.54 20u 0.54 2020u {vdd - 0.2})
+VFORCE force 0 pwl(0 0.54 60u 0.54 2060u {vdd - 0.2})
 VM0 force out0 0
 VM1 force out1 0
 VM2 force out2 0
@@ -30,18 +32,18 @@ VM3 force out3 0
 
 .control
 * sweep the 10 uA range, then the 40 uA range
-tran 2u 2020u
+tran 2u 2060u uic
 alter erange gain = 1
-tran 2u 2020u
+tran 2u 2060u uic
 
 * spread, output resistance and loop state of each sweep
 foreach sweep tran1 tran2
   setplot $sweep
   wrdata compliance_$sweep v(force) i(vm0)
   meas tran t_start when v(force)=0.55
-  meas tran vr_op find v(xdut.vr) at=0
-  meas tran vr_max max v(xdut.vr)
-  meas tran vr_min min v(xdut.vr)
+  meas tran vr_op find v(xdut.vr) at=55u
+  meas tran vr_max max v(xdut.vr) from=$&t_start
+  meas tran vr_min min v(xdut.vr) from=$&t_start
   let shift = vector(4)
   let rout = vector(4)
   let output = 0

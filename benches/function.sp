@@ -23,7 +23,6 @@ XDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor
 .include output_loads.spice
 
 .save v(vdd) v(out0) v(out1) v(out2) v(out3) i(vm0) i(vm1) i(vm2) i(vm3) v(xdut.xvi.np) v(xdut.xdac.nbase) v(xdut.vr)
-.save @m.xdut.xvi.xmpass.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat]
 * Integrate with Gear, because the trapezoidal rule rings point to point on the clamped VCNS node.
 .option method=gear
 .tran 20n 100u
@@ -49,8 +48,6 @@ meas tran vout_hi3 avg v(out3) from=95u to=100u
 meas tran vdd_final avg v(vdd) from=95u to=100u
 meas tran vnp_final avg v(xdut.xvi.np) from=95u to=100u
 meas tran vnbase_final avg v(xdut.xdac.nbase) from=95u to=100u
-meas tran vdsat_pass avg @m.xdut.xvi.xmpass.msky130_fd_pr__pfet_01v8[vdsat] from=95u to=100u
-meas tran vdsat_copy avg @m.xdut.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat] from=95u to=100u
 meas tran vr_final avg v(xdut.vr) from=95u to=100u
 let errors = abs(vector(8))
 let errors[0] = abs(ilo0/10u - 1)
@@ -62,9 +59,12 @@ let errors[5] = abs(ihi1/40u - 1)
 let errors[6] = abs(ihi2/40u - 1)
 let errors[7] = abs(ihi3/40u - 1)
 let error_pct = 100 * vecmax(errors)
-let margin_pass = vdd_final - vnp_final - abs(vdsat_pass)
-let margin_copy = vdd_final - vnbase_final - abs(vdsat_copy)
+* The extracted blocks renumber their devices, so the stacks are judged by node voltages alone:
+* the main V_SD of the first pass unit and of the first DAC base unit, and their difference.
+let vsd_pass = vdd_final - vnp_final
+let vsd_copy = vdd_final - vnbase_final
+let copy_offset_mv = 1000 * (vnbase_final - vnp_final)
 let cascode_vsd = vnp_final - vr_final
-print error_pct margin_pass margin_copy cascode_vsd
+print error_pct vsd_pass vsd_copy copy_offset_mv cascode_vsd
 .endc
 .end

@@ -2,11 +2,13 @@
 
 .include ../ip/bias_distributor.spice
 
-* supply held at the corner, stepped to 1.6 V, then ramped to 1.98 V
+* supply ramped up from zero to the corner, stepped to 1.6 V, then ramped to 1.98 V
+* Each sweep starts up from zero, because a DC operating point at full supply falls back to a
+* transient op at ss_cold.
 * The sweep is a 2 ms ramp, not a dc sweep, because every dc point of this circuit falls back
 * to gmin stepping (about a second each). The ramp offsets every output alike, by under 1 nA,
 * and starts 20 mV below the range so that its onset has settled by 1.62 V.
-VDD vdd 0 pwl(0 {vdd} 20u {vdd} 60u 1.6 100u 1.6 2100u 1.98)
+VDD vdd 0 pwl(0 0 10u {vdd} 60u {vdd} 100u 1.6 140u 1.6 2140u 1.98)
 
 * pins through real source impedance, logic from the supply
 VREFS vrefs 0 1.2
@@ -33,23 +35,23 @@ VM3 force out3 0
 
 .control
 * sweep the 10 uA range, then the 40 uA range
-tran 2u 2100u
+tran 2u 2140u uic
 alter erange gain = 1
-tran 2u 2100u
+tran 2u 2140u uic
 
 * spread and loop state of each sweep
 foreach sweep tran1 tran2
   setplot $sweep
-  meas tran t_start when v(vdd)=1.62 td=100u
+  meas tran t_start when v(vdd)=1.62 td=140u
   meas tran vdd_start find v(vdd) at=$&t_start
-  meas tran vdd_end find v(vdd) at=2100u
+  meas tran vdd_end find v(vdd) at=2140u
   meas tran vr_max max v(xdut.vr) from=$&t_start
   meas tran vr_min min v(xdut.vr) from=$&t_start
   let shift = vector(4)
   let output = 0
   foreach meter vm0 vm1 vm2 vm3
     * meas keeps seven digits, so the spread is taken from the deviation
-    meas tran i_at_18 find i($meter) when v(vdd)=1.8 td=100u
+    meas tran i_at_18 find i($meter) when v(vdd)=1.8 td=140u
     let deviation = i($meter) - i_at_18
     meas tran dev_at_162 find deviation at=$&t_start
     meas tran dev_max max deviation from=$&t_start

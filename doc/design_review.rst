@@ -27,8 +27,9 @@ case in every sign-off run.
      - The pass device and every copy are identical cascoded stacks whose
        cascode gate VCP comes from a VDD-referenced replica. The OTA output
        gets low-voltage NMOS cascodes so that it reaches about 0.3 V.
-     - supply row at every corner; the function bench prints margin_pass and
-       margin_copy (V_SD - V_SD,sat of the pass main device and one DAC copy)
+     - supply row at every corner; the function bench prints vsd_pass and
+       vsd_copy (main V_SD of the first pass unit and of the first DAC base
+       unit) and copy_offset_mv, their difference
    * - 2
      - A pfet_01v8 diode as the ADC bias-mirror load pulls a 40 uA output to
        about 0.37 V at ss_cold, below the 0.55 V window.
