@@ -93,15 +93,16 @@ signoff: netlists layout
 CROSSINGS := crossings/crossings.toml
 CROSSING_JOBS ?= 2
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_rhigh ff_hot_rlow sf_cold fs_cold
-CROSSING_BENCHES := function compliance supply loop startup
+CROSSING_BENCHES := function compliance supply loop startup mismatch drift
 
-# The trim rows sit at 27 C and 1.8 V, so only the crossings that move the process or the passives are run.
+# The trim and model rows sit at 27 C and 1.8 V, so only the crossings that move the process or the passives are run.
 TRIM_CORNERS := ss_cold_rhigh ff_hot_rlow sf_cold fs_cold
+TRIM_BENCHES := trim model
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).txt)) \
-	$(foreach corner,$(TRIM_CORNERS),build/crossings/trim.$(corner).txt)
+	$(foreach bench,$(TRIM_BENCHES),$(foreach corner,$(TRIM_CORNERS),build/crossings/$(bench).$(corner).txt))
 
-# Two runs at a time, and every run even after a miss
+# Two runs at a time, every run even after a miss, and no DC point from a transient op
 crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
@@ -109,6 +110,8 @@ crossings: netlists layout
 	@status=0; $(MAKE) --no-print-directory -k -j$(CROSSING_JOBS) crossing-runs || status=1; \
 	grep -h "^row " $(CROSSING_RUNS) > build/crossings/rows.txt; \
 	cat build/crossings/rows.txt; \
+	fallback=$$(grep -l "Transient op started" build/crossings/*/spec/*/*/*.log); \
+	if [ -n "$$fallback" ]; then echo "crossings: a DC point fell back to a transient op in:" $$fallback; status=1; fi; \
 	exit $$status
 
 crossing-runs: $(CROSSING_RUNS)
