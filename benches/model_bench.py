@@ -33,8 +33,10 @@ HEADROOM = 0.2
 TEMPS = (-40.0, 27.0, 125.0)
 
 # Read I_R from a copy of the R_SET string driven from VR, because the loop's own resistor has
-# no ammeter and devices inside a cell are renumbered.
+# no ammeter. The copy is typed from the schematic of vi_stage, because an extracted cell renumbers
+# its devices. The drawn string is held to the schematic's current by the configuration of vi_stage.
 RSET_PREFIX = "xrset"
+VI_SCHEMATIC = ROOT / "ip" / "vi_stage.spice"
 
 # seed nodes that the V-to-I stage run lacks
 VI_ABSENT = ("vgn", "vcns", "xrs.")
@@ -102,8 +104,8 @@ class BenchError(Exception):
 
 
 def rset_string():
-    """Copy the R_SET segments of vi_stage from the simulated netlist onto their own nodes."""
-    text = Path(environment("SIGNOFF_NETLIST")).read_text(encoding="utf-8", errors="replace")
+    """Copy the R_SET segments and the diode of vi_stage from its schematic onto their own nodes."""
+    text = VI_SCHEMATIC.read_text(encoding="utf-8", errors="replace")
     inside, copies = False, []
     for line in text.splitlines():
         words = line.split()
