@@ -451,3 +451,35 @@ Via enclosure at the axis tap
 Magic reported the metal enclosure of the vias in the first axis tap, which
 joins the upper source bus to the bottom ring through a second-metal bar. The
 vias now sit at least 0.1 um inside the bar and inside both first-metal ends.
+
+Unit copies before drawing
+--------------------------
+
+Before the blocks were drawn, every PMOS whose current is a ratio of another's
+became repeated unit stacks of the pass unit (a 1.5/1 main device under a
+1.5/0.5 cascode): the OTA's bias copy, fold sources, fold-bias diode and fold
+cascodes, both replicas of cascode_bias, the replica of range_switch and the
+start-up detector. Multi-finger copies had shifted by about 6 mV at the
+skewed corners, because the kit scales a corner's threshold shift with an
+instance's drawn width. Each stack now has its own middle node, and the first
+stack of a group keeps the group's old node name, which the benches probe and
+seed. The middle nodes then need no wiring in the layout. The OTA's input
+pair became two 10/2 halves a side and its tail two units of the 4/4 tail
+diode, so that the layout can place them common-centroid unit for unit.
+
+At code 16, function_corners read 0.4202, 8.791 and 8.622 % at tt, ss_cold and
+ff_hot after the change, against 0.4202, 8.788 and 8.625 % before (`signoff
+sim signoff/bias_distributor.toml function --corner C` on commit beb5fe5,
+schematics with the extracted mirror array).
+
+Transient sweeps from a fallback point
+--------------------------------------
+
+The compliance and supply benches sweep with slow ramps, and each ramp
+started from a DC operating point at the full supply. At ss_cold that point
+fell back to ngspice's transient operating point. Both benches now ramp the
+supply up from zero (uic) and let the block settle for 50 us before the sweep,
+as the function bench does. No operating point is solved at ss_cold any more,
+and compliance reads 0.0501 % and supply 0.0222 % there, against 0.0469 % and
+0.0218 % from the fallback point (`signoff sim signoff/bias_distributor.toml
+BENCH --corner ss_cold` on commit ac98e01).

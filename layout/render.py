@@ -8,6 +8,7 @@ import klayout.lay as lay
 
 # layer, colour, dither pattern (0 solid, 1 hollow, 5 sparse hatch)
 STYLE = [
+    ((64, 20), 0x99cc99, 1),
     ((65, 20), 0x00cc66, 5),
     ((65, 44), 0x9966cc, 5),
     ((66, 20), 0xff3333, 5),
@@ -16,6 +17,7 @@ STYLE = [
     ((69, 20), 0xff66cc, 1),
     ((70, 20), 0x33cccc, 1),
     ((71, 20), 0xffcc00, 1),
+    ((89, 44), 0x666666, 1),
 ]
 
 
@@ -23,6 +25,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/gds/mirror_array.gds")
     parser.add_argument("--output", default="doc/mirror_array.png")
+    parser.add_argument("--size", default="1400x360", help="width x height in pixels")
     arguments = parser.parse_args()
 
     # load the drawing and show the conducting layers only
@@ -43,7 +46,8 @@ def main():
     view.zoom_fit()
 
     # write a small picture for the docs
-    view.save_image(arguments.output, 1400, 360)
+    width, height = (int(value) for value in arguments.size.split("x"))
+    view.save_image(arguments.output, width, height)
     print(f"render: wrote {arguments.output}")
 
 
