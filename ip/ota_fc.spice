@@ -144,8 +144,4 @@ XM10 S2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 $
 * power-down clamp on the bias
 XMBOFF VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum size, only discharges VBN
 
-* wire load estimates
-CWF1 F1 VSS 10f
-CWF2 F2 VSS 10f
-CWO OUT VSS 20f
 .ends ota_fc

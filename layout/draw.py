@@ -148,3 +148,220 @@ def tap_bar(draw, x0, y0, x1, y1, well="n"):
     draw.rect(MET1, x0, y0, x1, y1)
     draw.licons(x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     draw.mcons(x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+
+
+# Replica rows, channels and plain devices of ota_fc, cascode_bias and range_switch
+SLOT = 2.0  # unit pitch along a row, 0.5 um between diffusions
+STUB_WIDTH = 0.26
+STUB_OFFSET = 0.45  # a stub rises left of its slot centre and drops right of it, so rows that share a channel never meet
+BUS_WIDTH = 0.4
+BUS_PITCH = 0.75
+RISER_PITCH = 0.8
+TAP_WIDTH = 0.6
+END_GAP = 0.75  # end dummy diffusion to the tap beside it
+SPLIT = 0.4  # two gate contacts in one slot sit this far either side of its centre
+
+
+def slot_centre(x0, index):
+    return x0 + index * SLOT + UNIT_W / 2
+
+
+def via1(draw, x, y):
+    draw.vias(x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def bus(draw, x0, x1, y):
+    draw.rect(MET2, x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
+
+
+def stub(draw, x, y_from, y_to, width=STUB_WIDTH):
+    """Met1 from a strip at y_from to the met2 bus centred at y_to, with one via on the bus."""
+    draw.rect(MET1, x - width / 2, min(y_from, y_to - 0.16), x + width / 2, max(y_from, y_to + 0.16))
+    via1(draw, x, y_to)
+
+
+def gate_contact(draw, x, y_gate, y_to, x_to=None):
+    """Poly contact at (x, y_gate), an li run to the bus at y_to, and mcon, met1 and via there.
+
+    The poly must already cover the contact with 0.08 um to spare. x_to moves the landing
+    sideways along the bus, for a gate whose own strip stub runs too close.
+    """
+    draw.poly_contact(x - 0.085, y_gate - 0.085, x + 0.085, y_gate + 0.085)
+    low, high = sorted((y_gate, y_to))
+    draw.rect(LI, x - 0.115, low - 0.165, x + 0.115, high + 0.165)
+    land = x if x_to is None else x_to
+    if x_to is not None:
+        draw.rect(LI, min(x, land) - 0.115, y_to - 0.165, max(x, land) + 0.115, y_to + 0.165)
+    draw.mcons(land - 0.085, y_to - 0.085, land + 0.085, y_to + 0.085)
+    draw.rect(MET1, land - 0.17, y_to - 0.2, land + 0.17, y_to + 0.2)
+    via1(draw, land, y_to)
+
+
+def riser(draw, x, y0, y1, taps):
+    """Vertical met3 line with a via2 onto every bus it serves."""
+    draw.rect(MET3, x - 0.2, y0 - 0.2, x + 0.2, y1 + 0.2)
+    for y in taps:
+        draw.vias2(x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def met1_to_met2(draw, x, y):
+    """A via1 and a met2 pad, for a met1 shape that a riser must reach."""
+    via1(draw, x, y)
+    draw.rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def net_label(draw, layer, text, x, y):
+    """Text alone on a metal, naming an inner net without making it a port."""
+    draw.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+class UnitRow:
+    """A row of PMOS units on the slot pitch, with dummies at both ends tied to the end taps.
+
+    slots holds "dummy", ("unit", gate nets by level) or ("contact", [(level, net, dx), ...]);
+    levels count from the source side. Gates of one level and net are joined by poly across
+    neighbouring slots, and a contact slot carries that poly to its contacts. Dummies sit only
+    at the row's ends; the taps themselves are drawn by the block.
+    """
+
+    def __init__(self, draw, x0, y, kind, flip, slots):
+        self.draw, self.x0, self.y, self.kind, self.flip = draw, x0, y, kind, flip
+        self.slots = slots
+        self.height = unit_height(kind)
+        self.units = {}
+        for index, slot in enumerate(slots):
+            if slot == "dummy" or slot[0] == "unit":
+                strips, gates = pmos_unit(draw, self.x(index), y, kind, flip, metal=slot != "dummy")
+                self.units[index] = strips
+                self.strips, self.gates = strips, gates
+        last = len(slots) - 1
+        draw.rect(PSDM, self.x(0) - 0.125, y - 0.125, self.x(last) + UNIT_W + 0.125, y + self.height + 0.125)
+        self.join_gates()
+        self.tie_dummies()
+
+    def x(self, index):
+        return self.x0 + index * SLOT
+
+    def centre(self, index):
+        return slot_centre(self.x0, index)
+
+    def gate_middle(self, level):
+        low, high = self.gates[level]
+        return (low + high) / 2
+
+    def strip_middle(self, which):
+        """which is "source", "middle" or "drain"."""
+        order = {"source": 0, "middle": 1, "drain": -1}[which]
+        low, high = self.strips[order]
+        return (low + high) / 2
+
+    def net(self, index, level):
+        slot = self.slots[index]
+        if slot == "dummy":
+            return "dummy"
+        if slot[0] == "unit":
+            return slot[1][level]
+        for contact_level, net, _ in slot[1]:
+            if contact_level == level:
+                return net
+        return None
+
+    def extent(self, index, level):
+        slot = self.slots[index]
+        if slot == "dummy" or slot[0] == "unit":
+            return self.x(index) - 0.13, self.x(index) + UNIT_W + 0.13
+        for contact_level, _, dx in slot[1]:
+            if contact_level == level:
+                middle = self.centre(index) + dx
+                return middle - 0.165, middle + 0.165
+        raise ValueError("slot has no contact on this level")
+
+    def join_gates(self):
+        for level, (low, high) in enumerate(self.gates):
+            run = []
+            for index in range(len(self.slots) + 1):
+                net = self.net(index, level) if index < len(self.slots) else None
+                if run and net != self.net(run[-1], level):
+                    left = min(self.extent(i, level)[0] for i in run)
+                    right = max(self.extent(i, level)[1] for i in run)
+                    self.draw.rect(POLY, left, low, right, high)
+                    run = []
+                if net is not None:
+                    run.append(index)
+
+    def tie_dummies(self):
+        """Every dummy terminal to the end tap's li: gates by their own contacts, strips by li bridges."""
+        draw = self.draw
+        count = len(self.slots)
+        left = [i for i in range(count) if all(self.slots[j] == "dummy" for j in range(i + 1))]
+        right = [i for i in range(count) if all(self.slots[j] == "dummy" for j in range(i, count))]
+        for group, side in ((left, -1), (right, 1)):
+            if not group:
+                continue
+            first, last = min(group), max(group)
+            edge = self.x(first) if side < 0 else self.x(last) + UNIT_W
+            outer = edge + side * (END_GAP + 0.3)
+            for level, (low, high) in enumerate(self.gates):
+                middle = (low + high) / 2
+                contact = edge + side * 0.415
+                tip = edge + side * 0.6
+                draw.rect(POLY, tip, low, self.x(last) + UNIT_W + 0.13 if side < 0 else self.x(first) - 0.13, high)
+                draw.licons(contact - 0.085, middle - 0.085, contact + 0.085, middle + 0.085)
+                draw.rect(NPC, contact - 0.185, middle - 0.185, contact + 0.185, middle + 0.185)
+            draw.rect(LI, outer, self.y, edge + side * 0.2, self.y + self.height)
+            for low, high in self.strips:
+                middle = (low + high) / 2
+                draw.rect(LI, edge + side * 0.2, middle - 0.085,
+                          self.x(last) + UNIT_W if side < 0 else self.x(first), middle + 0.085)
+
+
+def end_taps(draw, row_x0, row_x1, y0, y1):
+    """n-tap bars beside both ends of the rows that span row_x0 to row_x1; returns their outer edges."""
+    left = row_x0 - END_GAP - TAP_WIDTH
+    right = row_x1 + END_GAP + TAP_WIDTH
+    tap_bar(draw, left, y0, row_x0 - END_GAP, y1)
+    tap_bar(draw, row_x1 + END_GAP, y0, right, y1)
+    return left, right
+
+
+def plain_device(draw, x, y, width, length, implant, gates=1, lengths=None):
+    """A transistor with its gate running up the page: strips left and right of each gate.
+
+    width is the channel width, drawn upward from y; lengths lists the gates of a stack from
+    the left. Returns the strip centres and gate centres in x; the gate poly stops 0.13 um
+    beyond the diffusion, so the block extends it to its contacts.
+    """
+    lengths = lengths or [length] * gates
+    total = UNIT_STRIP * (len(lengths) + 1) + sum(lengths)
+    draw.rect(DIFF, x, y, x + total, y + width)
+    draw.rect(implant, x - 0.125, y - 0.125, x + total + 0.125, y + width + 0.125)
+    strips, centres = [], []
+    left = x
+    for index in range(len(lengths) + 1):
+        middle = left + UNIT_STRIP / 2
+        draw.licons(middle - 0.085, y + 0.1, middle + 0.085, y + width - 0.1)
+        draw.rect(LI, middle - 0.11, y, middle + 0.11, y + width)
+        draw.mcons(middle - 0.085, y + 0.1, middle + 0.085, y + width - 0.1)
+        draw.rect(MET1, middle - 0.115, y, middle + 0.115, y + width)
+        strips.append(middle)
+        left += UNIT_STRIP
+        if index < len(lengths):
+            draw.rect(POLY, left, y - 0.13, left + lengths[index], y + width + 0.13)
+            centres.append(left + lengths[index] / 2)
+            left += lengths[index]
+    return strips, centres
+
+
+def gate_pad(draw, x, y_edge, side, length):
+    """Poly from a gate's end at y_edge out to room for one contact; returns the contact's y.
+
+    side is +1 above the diffusion and -1 below; a gate narrower than the contact's poly
+    is widened there. The contact stands 0.36 um off, so its li keeps 0.17 um from the strips'.
+    """
+    y_contact = y_edge + side * 0.36
+    low, high = sorted((y_edge, y_contact + side * 0.165))
+    draw.rect(POLY, x - length / 2, low, x + length / 2, high)
+    if length < 0.33:
+        low, high = sorted((y_edge + side * 0.1, y_contact + side * 0.165))
+        draw.rect(POLY, x - 0.165, low, x + 0.165, high)
+    return y_contact
