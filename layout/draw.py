@@ -1,6 +1,7 @@
 """Drawing helpers shared by the block layouts"""
 
 import math
+from collections import defaultdict
 
 import gdstk
 
@@ -365,3 +366,94 @@ def gate_pad(draw, x, y_edge, side, length):
         low, high = sorted((y_edge + side * 0.1, y_contact + side * 0.165))
         draw.rect(POLY, x - 0.165, low, x + 0.165, high)
     return y_contact
+
+
+class Channels:
+    """Horizontal met2 buses by channel and net, drawn last from every via that lands on them."""
+
+    def __init__(self, draw):
+        self.draw = draw
+        self.bus_y = {}
+        self.taps = defaultdict(list)  # (channel, net): x of every via onto that bus
+        self.landings = defaultdict(list)  # (channel, net): (x, half width) of the met1 there
+
+    def channel(self, name, y, nets):
+        """Buses of one channel from y upward, in the order given; returns the top bus's y."""
+        for index, net in enumerate(nets):
+            self.bus_y[(name, net)] = y + index * BUS_PITCH
+        return y + (len(nets) - 1) * BUS_PITCH
+
+    def y(self, channel, net):
+        return self.bus_y[(channel, net)]
+
+    def land(self, channel, net, x, half):
+        self.taps[(channel, net)].append(x)
+        self.landings[(channel, net)].append((x, half))
+
+    def up(self, row, index, which, channel, net):
+        """A row's strip to a bus above it, left of the slot centre."""
+        self.to_bus(row.centre(index) - STUB_OFFSET, row.strip_middle(which), channel, net, STUB_WIDTH)
+
+    def down(self, row, index, which, channel, net):
+        """A row's strip to a bus below it, right of the slot centre."""
+        self.to_bus(row.centre(index) + STUB_OFFSET, row.strip_middle(which), channel, net, STUB_WIDTH)
+
+    def contacts(self, row, channel):
+        """Every gate contact that the row's contact slots name, each to its bus."""
+        for index, slot in enumerate(row.slots):
+            if slot != "dummy" and slot[0] == "contact":
+                for level, net, dx in slot[1]:
+                    self.gate_to_bus(row.centre(index) + dx, row.gate_middle(level), channel, net)
+
+    def to_bus(self, x, y_from, channel, net, width=0.3):
+        stub(self.draw, x, y_from, self.y(channel, net), width)
+        self.land(channel, net, x, width / 2)
+
+    def gate_to_bus(self, x, y_contact, channel, net, x_to=None):
+        gate_contact(self.draw, x, y_contact, self.y(channel, net), x_to)
+        self.land(channel, net, x if x_to is None else x_to, 0.17)
+
+    def buses(self, reach=None):
+        """Every bus from its first via to its last, or on to the x given in reach."""
+        reach = reach or {}
+        for (channel, net), xs in self.taps.items():
+            xs = xs + reach.get((channel, net), [])
+            bus(self.draw, min(xs) - 0.3, max(xs) + 0.3, self.y(channel, net))
+
+        # Join met1 landings of one net that stand closer than the met1 spacing, from above and below.
+        for (channel, net), landings in self.landings.items():
+            y = self.y(channel, net)
+            landings = sorted(set(landings))
+            for (x0, half0), (x1, half1) in zip(landings, landings[1:]):
+                if (x1 - half1) - (x0 + half0) < 0.3:
+                    self.draw.rect(MET1, x0 - half0, y - 0.16, x1 + half1, y + 0.16)
+
+
+def plain_row(draw, lines, x, y, devices, implant, channel, side, tap_edge, gap=0.8):
+    """Plain devices left to right from x, each bottom at y, with gates running up the page.
+
+    Each device is (width, gate lengths, strip nets, gate nets, options). A strip net "tap" drops
+    to the tap edge at tap_edge, None leaves the strip alone, any other net rises to its bus in
+    channel, on the side (+1 above, -1 below) where the gate contacts are too. options may hold
+    "jog" (the gate's landing moved by that much along the bus), "labels" (strip index: inner
+    net name) and "gap" (room after the device). Returns the x after the last device.
+    """
+    for width, lengths, strip_nets, gate_nets, options in devices:
+        strips, gates = plain_device(draw, x, y, width, 0.0, implant, lengths=list(lengths))
+        edge = y + width if side > 0 else y
+        inner = y + width - 0.3 if side > 0 else y + 0.3
+        for strip, net in zip(strips, strip_nets):
+            if net == "tap":
+                toward = y + 0.3 if tap_edge < y else y + width - 0.3
+                beyond = tap_edge + (0.1 if tap_edge > y else -0.1)
+                draw.rect(MET1, strip - 0.15, min(toward, beyond), strip + 0.15, max(toward, beyond))
+            elif net is not None:
+                lines.to_bus(strip, inner, channel, net)
+        jog = options.get("jog")
+        for gate, length, net in zip(gates, lengths, gate_nets):
+            pad = gate_pad(draw, gate, edge, side, length)
+            lines.gate_to_bus(gate, pad, channel, net, None if jog is None else gate + jog)
+        for index, name in options.get("labels", {}).items():
+            net_label(draw, MET1, name, strips[index], y + width / 2)
+        x += UNIT_STRIP * (len(lengths) + 1) + sum(lengths) + options.get("gap", gap)
+    return x

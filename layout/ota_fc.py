@@ -9,9 +9,9 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import (BUS_PITCH, END_GAP, LI, MET1, MET2, NSDM, NWELL, RISER_PITCH, SLOT, SPLIT, STUB_OFFSET, STUB_WIDTH,  # noqa: E402
-                  TAP_WIDTH, UNIT_STRIP, UNIT_W, Drawing, UnitRow, bus, gate_contact, gate_pad, met1_to_met2,
-                  net_label, plain_device, riser, stub, tap_bar)
+from draw import (END_GAP, LI, MET1, MET2, NSDM, NWELL, RISER_PITCH, SLOT, SPLIT, STUB_OFFSET, TAP_WIDTH,  # noqa: E402
+                  UNIT_STRIP, UNIT_W, Channels, Drawing, UnitRow, gate_pad, met1_to_met2, net_label, plain_device, plain_row,
+                  riser, tap_bar)
 
 SLOTS = 25
 X0 = 6.0  # left edge of slot 0, room for the frame tap and four risers
@@ -25,68 +25,6 @@ def abba(count):
 
 def swapped(pattern):
     return ["B" if side == "A" else "A" for side in pattern]
-
-
-class Layout:
-    def __init__(self, draw):
-        self.draw = draw
-        self.taps = defaultdict(list)  # (channel, net): x of every via onto that bus
-        self.landings = defaultdict(list)  # (channel, net): (x, half width) of the met1 there
-        self.bus_y = {}
-
-    def channel(self, name, y, nets):
-        """Buses of one channel from y upward, in the order given."""
-        for index, net in enumerate(nets):
-            self.bus_y[(name, net)] = y + index * BUS_PITCH
-        return y + (len(nets) - 1) * BUS_PITCH
-
-    def y(self, channel, net):
-        return self.bus_y[(channel, net)]
-
-    def up(self, row, index, which, channel, net):
-        x = row.centre(index) - STUB_OFFSET
-        stub(self.draw, x, row.strip_middle(which), self.y(channel, net))
-        self.taps[(channel, net)].append(x)
-        self.landings[(channel, net)].append((x, STUB_WIDTH / 2))
-
-    def down(self, row, index, which, channel, net):
-        x = row.centre(index) + STUB_OFFSET
-        stub(self.draw, x, row.strip_middle(which), self.y(channel, net))
-        self.taps[(channel, net)].append(x)
-        self.landings[(channel, net)].append((x, STUB_WIDTH / 2))
-
-    def contacts(self, row, channel):
-        for index, slot in enumerate(row.slots):
-            if slot != "dummy" and slot[0] == "contact":
-                for level, net, dx in slot[1]:
-                    x = row.centre(index) + dx
-                    gate_contact(self.draw, x, row.gate_middle(level), self.y(channel, net))
-                    self.taps[(channel, net)].append(x)
-                    self.landings[(channel, net)].append((x, 0.17))
-
-    def to_bus(self, x, y_from, channel, net, width=0.3):
-        stub(self.draw, x, y_from, self.y(channel, net), width)
-        self.taps[(channel, net)].append(x)
-        self.landings[(channel, net)].append((x, width / 2))
-
-    def gate_to_bus(self, x, y_contact, channel, net, x_to=None):
-        gate_contact(self.draw, x, y_contact, self.y(channel, net), x_to)
-        self.taps[(channel, net)].append(x if x_to is None else x_to)
-        self.landings[(channel, net)].append((x if x_to is None else x_to, 0.17))
-
-    def buses(self, reach):
-        """Every bus from its first via to its last, or on to the x given in reach."""
-        for (channel, net), xs in self.taps.items():
-            xs = xs + reach.get((channel, net), [])
-            bus(self.draw, min(xs) - 0.3, max(xs) + 0.3, self.y(channel, net))
-
-        # Join met1 landings of one net that stand closer than the met1 spacing, from above and below.
-        for (channel, net), landings in self.landings.items():
-            y = self.y(channel, net)
-            landings = sorted(set(landings))
-            for (x0, half0), (x1, half1) in zip(landings, landings[1:]):
-                if (x1 - half1) - (x0 + half0) < 0.3:
-                    self.draw.rect(MET1, x0 - half0, y - 0.16, x1 + half1, y + 0.16)
 
 
 def pmos_rows(draw, lay, y_base):
@@ -211,57 +149,28 @@ def drain_up(draw, lay, x, top, net):
 
 def mirror_row(draw, lay, x, y):
     """Tail, bias diode, clamp and the two NMOS cascode stacks, sources on the bottom tap."""
-    sources = []
-    drain_top = []
+    tap = y - 0.5
+    devices = [
+        (0.42, (0.15,), ("tap", "VBN"), ("ENB",), {"jog": -0.6}),
+        (2.0, (4.0,), ("tap", "VBP"), ("VBN",), {}),
+        (4.0, (4.0,), ("tap", "TAIL"), ("VBN",), {}),
+        (4.0, (4.0,), ("tap", "VBN"), ("VBN",), {}),
+        (4.0, (4.0,), ("tap", "TAIL"), ("VBN",), {}),
+        (4.0, (4.0, 1.0), ("tap", None, "O1"), ("O1", "VCN2"), {"labels": {1: "S1"}}),
+        (4.0, (1.0, 4.0), ("OUT", None, "tap"), ("VCN2", "O1"), {"labels": {1: "S2"}, "gap": 0.0}),
+    ]
+    end = plain_row(draw, lay, x, y, devices, NSDM, "T", 1, tap)
 
-    def device(w, l, source, gate, drain, mirrored=False, x_to=None):
-        nonlocal x
-        strips, gates = plain_device(draw, x, y, w, l, NSDM)
-        if mirrored:
-            strips = strips[::-1]
-        sources.append(strips[0])
-        pad = gate_pad(draw, gates[0], y + w, 1, l)
-        lay.gate_to_bus(gates[0], pad, "T", gate, None if x_to is None else gates[0] + x_to)
-        lay.to_bus(strips[1], y + w - 0.3, "T", drain)
-        drain_top.append(y + w)
-        x += 2 * UNIT_STRIP + l + GAP
-
-    def stack(source_net, drain, middle_label, mirrored):
-        nonlocal x
-        lengths = [4.0, 1.0] if not mirrored else [1.0, 4.0]
-        strips, gates = plain_device(draw, x, y, 4.0, 0.0, NSDM, lengths=lengths)
-        if mirrored:
-            strips, gates, lengths = strips[::-1], gates[::-1], lengths[::-1]
-        sources.append(strips[0])
-        for gate, length, net in zip(gates, lengths, ("O1", "VCN2")):
-            pad = gate_pad(draw, gate, y + 4.0, 1, length)
-            lay.gate_to_bus(gate, pad, "T", net)
-        lay.to_bus(strips[2], y + 3.7, "T", drain)
-        net_label(draw, MET1, middle_label, strips[1], y + 2.0)
-        x += 3 * UNIT_STRIP + 5.0 + GAP
-
-    start = x
-    device(0.42, 0.15, "VSS", "ENB", "VBN", x_to=-0.6)
-    device(2.0, 4.0, "VSS", "VBN", "VBP")
-    device(4.0, 4.0, "VSS", "VBN", "TAIL")
-    device(4.0, 4.0, "VSS", "VBN", "VBN")
-    device(4.0, 4.0, "VSS", "VBN", "TAIL")
-    stack("VSS", "O1", "S1", False)
-    stack("VSS", "OUT", "S2", True)
-    end = x - GAP
-
-    # bottom p-tap, every source dropped onto it
-    tap_bar(draw, start - 0.5, y - 0.5 - TAP_WIDTH, end + 0.5, y - 0.5, well="p")
-    for source in sources:
-        draw.rect(MET1, source - 0.15, y - 0.5 - 0.1, source + 0.15, y + 0.3)
-    return start - 0.5, end + 0.5, y - 0.5 - TAP_WIDTH
+    # bottom p-tap under every source
+    tap_bar(draw, x - 0.5, tap - TAP_WIDTH, end + 0.5, tap, well="p")
+    return x - 0.5, end + 0.5, tap - TAP_WIDTH
 
 
 def build(path):
     library = gdstk.Library("ota_fc", unit=1e-6, precision=1e-9)
     cell = library.new_cell("ota_fc")
     draw = Drawing(cell)
-    lay = Layout(draw)
+    lay = Channels(draw)
 
     # vertical plan, from the bottom tap up
     mirror_y = 0.5 + TAP_WIDTH + 0.5
