@@ -77,7 +77,4 @@ XMCPOFF VCP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMCNOFF VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum size
 XMCN2OFF VCN2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum size
 
-* wire load estimates
-CWCP VCP VSS 100f
-CWCN VCN VSS 100f
 .ends cascode_bias
