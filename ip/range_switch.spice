@@ -42,6 +42,4 @@ XMSB YS VCNS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.3 as=0.3 pd=2.6 ps=2.6
 * clamp, turns the switched units off at their cascode gates
 XMSOFF VCNS RNGB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ holds the switched cascode gates at VSS
 
-* wire load estimate
-CWS VCNS VSS 100f
 .ends range_switch
