@@ -1,13 +1,13 @@
 * Cascode bias generator alone, its three levels against the whole circuit at tt
 
-* copy gates at their tt operating points in the whole circuit
+* hold the copy gates at their tt operating points
 VDD vdd 0 {vdd}
 VGP vgp 0 {vdd - 0.958}
 VBP vbp 0 {vdd - 0.952}
 VEN en 0 {vdd}
 VENB enb 0 0
 
-* VBN from a diode like the OTA's own, so XMPS sinks its 1 uA at every corner
+* Feed VBN from a diode like the OTA's own, so that XMPS sinks its 1 uA at any corner.
 IBN vdd vbn 2u
 XMBD vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
@@ -22,7 +22,7 @@ let vcn2 = v(vcn2)
 let yn = v(xdut.yn)
 let yn2 = v(xdut.yn2)
 
-* levels of the whole circuit at tt: VCP 1.110 V under the supply, VCN 0.954 V, VCN2 0.768 V
+* compare with the whole circuit at tt, where VCP is 1.110 V under the supply, VCN 0.954 V and VCN2 0.768 V
 let errors = vector(3)
 let errors[0] = abs(vcp_drop - 1.110)
 let errors[1] = abs(vcn - 0.954)

@@ -1,6 +1,6 @@
 * OTA alone, systematic input offset with the output at the pass gate's operating point
 
-* bias inputs at their tt operating points in the whole circuit
+* hold the bias inputs at their tt operating points
 VDD vdd 0 {vdd}
 VGP vgp 0 {vdd - 0.958}
 VCP vcp 0 {vdd - 1.110}

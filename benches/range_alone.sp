@@ -1,6 +1,6 @@
 * Range switch alone, VCNS in both ranges
 
-* copy gates at their tt operating points in the whole circuit
+* hold the copy gates at their tt operating points
 VDD vdd 0 {vdd}
 VGP vgp 0 {vdd - 0.958}
 VCP vcp 0 {vdd - 1.110}
@@ -10,13 +10,14 @@ VRNGB rngb 0 0
 XDUT vdd 0 vgp vcp vcns rng rngb range_switch
 
 .control
-* 40 uA range with RNGB low, then the 10 uA range with RNGB high
+* solve the 40 uA range with RNGB low, then the 10 uA range with RNGB high
 op
-alter vrng dc = 1.8
-alter vrngb dc = 1.8
+let high = v(vdd)
+alter vrng dc = high
+alter vrngb dc = high
 op
 
-* The 40 uA range is compared with VCN of the whole circuit at tt, 0.954 V.
+* compare the 40 uA range with VCN of the whole circuit at tt, 0.954 V
 let vcns_on = op1.v(vcns)
 let below_vcn_mv = 1000 * (0.954 - vcns_on)
 let off_mv = 1000 * op2.v(vcns)

@@ -18,7 +18,7 @@ K_SLOTS = 13
 
 
 def stack_row(draw, lines, y):
-    """14 VCN replica copies and 7 VCN2 replica copies, sources up to the tap above."""
+    """The 14 VCN replica copies and 7 VCN2 replica copies, with their sources up to the tap above"""
     slots = ["dummy", ("contact", [(0, "VGP", 0.0)])] + [("unit", ("VGP", "VCP_S"))] * 14 \
         + [("unit", ("VBP", "VCP_S"))] * 7 + [("contact", [(0, "VBP", -SPLIT), (1, "VCP_S", SPLIT)]), "dummy"]
     row = UnitRow(draw, X0, y, "stack", True, slots)
@@ -32,7 +32,7 @@ def stack_row(draw, lines, y):
 
 
 def replica_band(draw, lines, y):
-    """VCP replica: 7 diode-connected cascode units beside the triode XMPT and the clamp."""
+    """The VCP replica's 7 diode-connected cascode units, which sit beside the triode XMPT and the clamp"""
     slots = ["dummy"] * 2 + [("contact", [(0, "VCP", 0.0)])] + [("unit", ("VCP",))] * 7 \
         + [("contact", [(0, "VCP", 0.0)])] + ["dummy"] * 2
     row = UnitRow(draw, X0, y, "cascode", True, slots)
@@ -41,7 +41,7 @@ def replica_band(draw, lines, y):
         lines.up(row, index, "source", "P", "YP")
     lines.contacts(row, "K")
 
-    # tap beside the last dummy, down to the middle tap bar
+    # leave room for the tap beside the last dummy
     tap_x = row.x(K_SLOTS - 1) + UNIT_W + END_GAP
     return row, tap_x
 
@@ -53,7 +53,7 @@ def build(path):
     lines = Channels(draw)
     right_edge = X0 + (SLOTS - 1) * SLOT + UNIT_W
 
-    # vertical plan, from the bottom tap up
+    # plan the rows from the bottom tap up
     tap_y = 0.0
     nmos_y = tap_y + TAP_WIDTH + 0.5
     channel_n = nmos_y + 8.0 + 0.9
@@ -66,7 +66,7 @@ def build(path):
     lines.channel("P", band_y + unit_height("cascode") + 0.6, ["YP"])
     replica, tap_x = replica_band(draw, lines, band_y)
 
-    # triode and clamp beside the replica, contacts down to the K channel
+    # place the triode and the clamp beside the replica
     devices = [
         (4.0, (2.0,), ("tap", "YP"), ("VCP",), {}),
         (0.42, (0.15,), ("tap", "VCP"), ("EN",), {"jog": 0.6}),
@@ -75,7 +75,7 @@ def build(path):
     plain_end = plain_row(draw, lines, x, band_y, devices, PSDM, "K", -1, tap_m + TAP_WIDTH)
     plain_top = band_y + 4.0
 
-    # n-taps: the middle bar, the frame at both ends and the tap beside the replica
+    # draw the n-taps and the n-well
     frame_bottom = stacks.y - 0.4
     frame_top = max(lines.y("P", "YP") + 0.6, plain_top + 0.4)
     left = X0 - END_GAP - TAP_WIDTH
@@ -88,7 +88,7 @@ def build(path):
     draw.rect(NWELL, left - 0.3, frame_bottom - 0.3, right + 0.3, frame_top + 0.3)
     draw.label(MET1, "VDD", (left + right) / 2, tap_m + TAP_WIDTH / 2, half=0.15)
 
-    # NMOS replicas and clamps, sources on the bottom tap
+    # place the NMOS replicas and clamps on the bottom tap
     devices = [
         (0.42, (0.15,), ("tap", "VCN_N"), ("ENB",), {"jog": -0.6}),
         (1.0, (8.0,), ("tap", "YN"), ("VCN_N",), {}),
@@ -104,7 +104,7 @@ def build(path):
     tap_bar(draw, nmos_x - 0.5, tap_y, nmos_end + 0.5, tap_y + TAP_WIDTH, well="p")
     draw.label(MET1, "VSS", (nmos_x + nmos_end) / 2, tap_y + TAP_WIDTH / 2, half=0.15)
 
-    # risers join the pieces of one net in different channels
+    # join the pieces of each net with risers
     left_risers = [("VCP", [("N", "VCP_N"), ("N", "VCP_S"), ("K", "VCP")]), ("YP", [("K", "YP"), ("P", "YP")])]
     right_risers = [("VCN", [("N", "VCN_N"), ("N", "VCN_S")]), ("VCN2", [("N", "VCN2_N"), ("N", "VCN2_S")])]
     reach = defaultdict(list)
@@ -118,7 +118,7 @@ def build(path):
     outer_left = left - (len(left_risers) + 1) * RISER_PITCH
     outer_right = right + (len(right_risers) + 1) * RISER_PITCH
 
-    # port buses run out to an edge, where they carry their pins
+    # run the port buses out to an edge and pin them
     ports = {("N", "ENB"): ("ENB", -1), ("N", "VBN"): ("VBN", -1), ("N", "VGP"): ("VGP", -1),
              ("N", "VBP"): ("VBP", -1), ("N", "VCP_S"): ("VCP", -1), ("N", "VCN_N"): ("VCN", 1),
              ("N", "VCN2_N"): ("VCN2", 1), ("K", "EN"): ("EN", 1)}
@@ -128,7 +128,7 @@ def build(path):
         draw.label(MET2, net, x, lines.y(*key), half=0.15)
     lines.buses(reach)
 
-    # inner nets that the benches probe
+    # name the inner nets that the benches probe
     for key, net in ((("K", "YP"), "YP"), (("N", "YN"), "YN"), (("N", "YN2"), "YN2")):
         net_label(draw, MET2, net, min(lines.taps[key]), lines.y(*key))
 

@@ -154,7 +154,7 @@ def tap_bar(draw, x0, y0, x1, y1, well="n"):
 # Replica rows, channels and plain devices of ota_fc, cascode_bias and range_switch
 SLOT = 2.0  # unit pitch along a row, 0.5 um between diffusions
 STUB_WIDTH = 0.26
-STUB_OFFSET = 0.45  # a stub rises left of its slot centre and drops right of it, so rows that share a channel never meet
+STUB_OFFSET = 0.45  # stubs rise left of a slot centre and drop right of it, so two rows can share a channel
 BUS_WIDTH = 0.4
 BUS_PITCH = 0.75
 RISER_PITCH = 0.8
@@ -176,16 +176,16 @@ def bus(draw, x0, x1, y):
 
 
 def stub(draw, x, y_from, y_to, width=STUB_WIDTH):
-    """Met1 from a strip at y_from to the met2 bus centred at y_to, with one via on the bus."""
+    """Met1 from a strip at y_from to the met2 bus centred at y_to, with one via on the bus"""
     draw.rect(MET1, x - width / 2, min(y_from, y_to - 0.16), x + width / 2, max(y_from, y_to + 0.16))
     via1(draw, x, y_to)
 
 
 def gate_contact(draw, x, y_gate, y_to, x_to=None):
-    """Poly contact at (x, y_gate), an li run to the bus at y_to, and mcon, met1 and via there.
+    """Poly contact at (x, y_gate) with an li run to the bus at y_to, landing on it through mcon, met1 and via.
 
     The poly must already cover the contact with 0.08 um to spare. x_to moves the landing
-    sideways along the bus, for a gate whose own strip stub runs too close.
+    along the bus, for a short gate whose own strip stub runs too close to it.
     """
     draw.poly_contact(x - 0.085, y_gate - 0.085, x + 0.085, y_gate + 0.085)
     low, high = sorted((y_gate, y_to))
@@ -199,30 +199,30 @@ def gate_contact(draw, x, y_gate, y_to, x_to=None):
 
 
 def riser(draw, x, y0, y1, taps):
-    """Vertical met3 line with a via2 onto every bus it serves."""
+    """Vertical met3 line with a via2 onto every bus it serves"""
     draw.rect(MET3, x - 0.2, y0 - 0.2, x + 0.2, y1 + 0.2)
     for y in taps:
         draw.vias2(x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
 def met1_to_met2(draw, x, y):
-    """A via1 and a met2 pad, for a met1 shape that a riser must reach."""
+    """Via1 and a met2 pad under a riser's via2, for a met1 shape that the riser must reach"""
     via1(draw, x, y)
     draw.rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def net_label(draw, layer, text, x, y):
-    """Text alone on a metal, naming an inner net without making it a port."""
+    """Text alone on a metal, which names an inner net without making it a port"""
     draw.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
 class UnitRow:
     """A row of PMOS units on the slot pitch, with dummies at both ends tied to the end taps.
 
-    slots holds "dummy", ("unit", gate nets by level) or ("contact", [(level, net, dx), ...]);
-    levels count from the source side. Gates of one level and net are joined by poly across
-    neighbouring slots, and a contact slot carries that poly to its contacts. Dummies sit only
-    at the row's ends; the taps themselves are drawn by the block.
+    Each slot is "dummy", ("unit", gate nets by level) or ("contact", [(level, net, dx), ...]),
+    where level 0 is the gate next to the source. Gates of one level and net are joined by poly
+    across neighbouring slots, and a contact slot carries that poly to its contacts. Dummies sit
+    only at the row's ends, and the block draws the taps beside them.
     """
 
     def __init__(self, draw, x0, y, kind, flip, slots):
@@ -251,7 +251,7 @@ class UnitRow:
         return (low + high) / 2
 
     def strip_middle(self, which):
-        """which is "source", "middle" or "drain"."""
+        """Centre of the "source", "middle" or "drain" strip"""
         order = {"source": 0, "middle": 1, "drain": -1}[which]
         low, high = self.strips[order]
         return (low + high) / 2
@@ -291,7 +291,7 @@ class UnitRow:
                     run.append(index)
 
     def tie_dummies(self):
-        """Every dummy terminal to the end tap's li: gates by their own contacts, strips by li bridges."""
+        """Tie every dummy terminal to the end tap's li, the gates through their own contacts"""
         draw = self.draw
         count = len(self.slots)
         left = [i for i in range(count) if all(self.slots[j] == "dummy" for j in range(i + 1))]
@@ -316,21 +316,12 @@ class UnitRow:
                           self.x(last) + UNIT_W if side < 0 else self.x(first), middle + 0.085)
 
 
-def end_taps(draw, row_x0, row_x1, y0, y1):
-    """n-tap bars beside both ends of the rows that span row_x0 to row_x1; returns their outer edges."""
-    left = row_x0 - END_GAP - TAP_WIDTH
-    right = row_x1 + END_GAP + TAP_WIDTH
-    tap_bar(draw, left, y0, row_x0 - END_GAP, y1)
-    tap_bar(draw, row_x1 + END_GAP, y0, right, y1)
-    return left, right
-
-
 def plain_device(draw, x, y, width, length, implant, gates=1, lengths=None):
-    """A transistor with its gate running up the page: strips left and right of each gate.
+    """A transistor with its gates running up the page and a contact strip beside each gate.
 
-    width is the channel width, drawn upward from y; lengths lists the gates of a stack from
-    the left. Returns the strip centres and gate centres in x; the gate poly stops 0.13 um
-    beyond the diffusion, so the block extends it to its contacts.
+    width is the channel width, drawn upward from y, and lengths lists the gates of a stack
+    from the left. Returns the strip centres and the gate centres in x. The gate poly stops
+    0.13 um beyond the diffusion, and gate_pad carries it on to a contact.
     """
     lengths = lengths or [length] * gates
     total = UNIT_STRIP * (len(lengths) + 1) + sum(lengths)
@@ -354,10 +345,11 @@ def plain_device(draw, x, y, width, length, implant, gates=1, lengths=None):
 
 
 def gate_pad(draw, x, y_edge, side, length):
-    """Poly from a gate's end at y_edge out to room for one contact; returns the contact's y.
+    """Poly from a gate's end at y_edge out to one contact, whose y it returns.
 
-    side is +1 above the diffusion and -1 below; a gate narrower than the contact's poly
-    is widened there. The contact stands 0.36 um off, so its li keeps 0.17 um from the strips'.
+    side is +1 above the diffusion and -1 below it. A gate narrower than the contact's poly is
+    widened 0.1 um clear of the diffusion. The contact stands 0.36 um off, so that its li keeps
+    0.17 um from the strips' li.
     """
     y_contact = y_edge + side * 0.36
     low, high = sorted((y_edge, y_contact + side * 0.165))
@@ -369,7 +361,7 @@ def gate_pad(draw, x, y_edge, side, length):
 
 
 class Channels:
-    """Horizontal met2 buses by channel and net, drawn last from every via that lands on them."""
+    """Horizontal met2 buses by channel and net, drawn last from every via that lands on them"""
 
     def __init__(self, draw):
         self.draw = draw
@@ -378,7 +370,7 @@ class Channels:
         self.landings = defaultdict(list)  # (channel, net): (x, half width) of the met1 there
 
     def channel(self, name, y, nets):
-        """Buses of one channel from y upward, in the order given; returns the top bus's y."""
+        """Place the buses of one channel from y upward and return the top bus's y"""
         for index, net in enumerate(nets):
             self.bus_y[(name, net)] = y + index * BUS_PITCH
         return y + (len(nets) - 1) * BUS_PITCH
@@ -391,15 +383,15 @@ class Channels:
         self.landings[(channel, net)].append((x, half))
 
     def up(self, row, index, which, channel, net):
-        """A row's strip to a bus above it, left of the slot centre."""
+        """Take a row's strip to a bus above it, left of the slot centre"""
         self.to_bus(row.centre(index) - STUB_OFFSET, row.strip_middle(which), channel, net, STUB_WIDTH)
 
     def down(self, row, index, which, channel, net):
-        """A row's strip to a bus below it, right of the slot centre."""
+        """Take a row's strip to a bus below it, right of the slot centre"""
         self.to_bus(row.centre(index) + STUB_OFFSET, row.strip_middle(which), channel, net, STUB_WIDTH)
 
     def contacts(self, row, channel):
-        """Every gate contact that the row's contact slots name, each to its bus."""
+        """Take every gate contact of the row's contact slots to its bus"""
         for index, slot in enumerate(row.slots):
             if slot != "dummy" and slot[0] == "contact":
                 for level, net, dx in slot[1]:
@@ -414,13 +406,13 @@ class Channels:
         self.land(channel, net, x if x_to is None else x_to, 0.17)
 
     def buses(self, reach=None):
-        """Every bus from its first via to its last, or on to the x given in reach."""
+        """Draw every bus from its first via to its last, or on to the x given in reach"""
         reach = reach or {}
         for (channel, net), xs in self.taps.items():
             xs = xs + reach.get((channel, net), [])
             bus(self.draw, min(xs) - 0.3, max(xs) + 0.3, self.y(channel, net))
 
-        # Join met1 landings of one net that stand closer than the met1 spacing, from above and below.
+        # Join landings of one net that meet from above and below closer than the met1 spacing.
         for (channel, net), landings in self.landings.items():
             y = self.y(channel, net)
             landings = sorted(set(landings))
@@ -430,13 +422,13 @@ class Channels:
 
 
 def plain_row(draw, lines, x, y, devices, implant, channel, side, tap_edge, gap=0.8):
-    """Plain devices left to right from x, each bottom at y, with gates running up the page.
+    """Plain devices from x rightward, each with its bottom at y and its gates running up the page.
 
-    Each device is (width, gate lengths, strip nets, gate nets, options). A strip net "tap" drops
-    to the tap edge at tap_edge, None leaves the strip alone, any other net rises to its bus in
-    channel, on the side (+1 above, -1 below) where the gate contacts are too. options may hold
-    "jog" (the gate's landing moved by that much along the bus), "labels" (strip index: inner
-    net name) and "gap" (room after the device). Returns the x after the last device.
+    Each device is (width, gate lengths, strip nets, gate nets, options). A strip on "tap" is
+    carried to the tap's edge at tap_edge, one on None is left alone, and any other goes to its
+    bus in channel, on the side (+1 above, -1 below) where the gate contacts go too. The options
+    "jog" (moves the gate landing along the bus), "labels" (inner net names by strip index) and
+    "gap" (room after the device) are optional. Returns the x after the last device.
     """
     for width, lengths, strip_nets, gate_nets, options in devices:
         strips, gates = plain_device(draw, x, y, width, 0.0, implant, lengths=list(lengths))

@@ -28,11 +28,11 @@ def swapped(pattern):
 
 
 def pmos_rows(draw, lay, y_base):
-    """The n-well: fold cascodes, stacks, fold sources and their taps, from y_base upward."""
+    """The n-well with the fold cascodes, the stacks, the fold sources and their taps, from y_base upward"""
     rows = {}
     right_edge = X0 + (SLOTS - 1) * SLOT + UNIT_W
 
-    # fold cascodes over the F1/F2 channel
+    # place the fold cascodes over F1 and F2
     lay.channel("C", y_base, ["F2", "F1"])
     pattern = abba(14)
     y = lay.y("C", "F1") + 0.6
@@ -41,7 +41,7 @@ def pmos_rows(draw, lay, y_base):
     rows["cascode"] = cascode = UnitRow(draw, X0, y, "cascode", False, slots)
     top = y + cascode.height
 
-    # stacks: 14 bias copies and the 7-unit fold bias diode
+    # place the bias copies and the fold bias diode
     lay.channel("B", top + 0.6, ["O1", "OUT", "VCP", "VGP", "VBP", "VBN"])
     y = lay.y("B", "VBN") + 0.6
     slots = ["dummy", ("contact", [(0, "VGP", 0.0)])] + [("unit", ("VGP", "VCP"))] * 14 \
@@ -49,7 +49,7 @@ def pmos_rows(draw, lay, y_base):
     rows["stack"] = stacks = UnitRow(draw, X0, y, "stack", True, slots)
     tap1 = y + stacks.height + 0.4
 
-    # fold sources, two rows of 21 about a shared channel
+    # place the fold sources about their channel
     y = tap1 + TAP_WIDTH + 0.4
     slots = ["dummy", ("contact", [(0, "VBP", 0.0)])] + [("unit", ("VBP",))] * 21 \
         + [("contact", [(0, "VBP", 0.0)]), "dummy"]
@@ -59,7 +59,7 @@ def pmos_rows(draw, lay, y_base):
     rows["upper"] = upper = UnitRow(draw, X0, y, "main", True, slots)
     tap0 = y + upper.height + 0.4
 
-    # taps: two bars across the rows and a frame at both ends
+    # draw the tap bars, the tap frame and the n-well
     frame_bottom = y_base - 0.1
     tap_bar(draw, X0 - END_GAP, tap1, right_edge + END_GAP, tap1 + TAP_WIDTH)
     tap_bar(draw, X0 - END_GAP, tap0, right_edge + END_GAP, tap0 + TAP_WIDTH)
@@ -69,14 +69,14 @@ def pmos_rows(draw, lay, y_base):
     tap_bar(draw, right_edge + END_GAP, frame_bottom, right, tap0 + TAP_WIDTH)
     draw.rect(NWELL, left - 0.3, frame_bottom - 0.3, right + 0.3, tap0 + TAP_WIDTH + 0.3)
 
-    # fold cascode wiring: sources down to F1/F2, drains up to O1/OUT
+    # wire the fold cascodes
     for unit, side in enumerate(pattern):
         index = 5 + unit
         lay.down(cascode, index, "source", "C", "F1" if side == "A" else "F2")
         lay.up(cascode, index, "drain", "B", "O1" if side == "A" else "OUT")
     lay.contacts(cascode, "B")
 
-    # stack wiring: drains down to VBN or VBP, sources up to the tap
+    # wire the stacks
     for index in range(2, 23):
         lay.down(stacks, index, "drain", "B", "VBN" if index < 16 else "VBP")
         source_to_tap(draw, stacks, index, tap1)
@@ -84,7 +84,7 @@ def pmos_rows(draw, lay, y_base):
     net_label(draw, MET1, "NB1", stacks.centre(2), stacks.strip_middle("middle"))
     net_label(draw, MET1, "NP1", stacks.centre(16), stacks.strip_middle("middle"))
 
-    # fold source wiring, F1 and F2 interleaved ABBA, the upper row the mirror of the lower
+    # wire the fold sources, F1 and F2 in ABBA groups and swapped between the rows
     for unit, (low, high) in enumerate(zip(abba(21), swapped(abba(21)))):
         index = 2 + unit
         lay.up(lower, index, "drain", "A", "F1" if low == "A" else "F2")
@@ -99,7 +99,7 @@ def pmos_rows(draw, lay, y_base):
 
 
 def source_to_tap(draw, row, index, tap_edge):
-    """Met1 over the whole source strip out to the tap bar's edge."""
+    """Met1 over the whole source strip out to the tap bar's edge"""
     x = row.x(index)
     middle = row.strip_middle("source")
     inside = tap_edge + (0.1 if tap_edge > middle else -0.1)
@@ -107,7 +107,7 @@ def source_to_tap(draw, row, index, tap_edge):
 
 
 def pair_row(draw, lay, x, y):
-    """Input pair ABBA between two dummies and two p-taps; returns the row's right edge."""
+    """Input pair in ABBA order between two dummies and two p-taps, returning the row's right edge"""
     width = 2 * UNIT_STRIP + PAIR_L
     devices = [("dummy", None), ("A", False), ("B", True), ("B", False), ("A", True), ("dummy", None)]
     tap_left = x
@@ -130,7 +130,7 @@ def pair_row(draw, lay, x, y):
             drain_up(draw, lay, drain, y + PAIR_W, drain_net)
         x += width + (GAP if number < len(devices) - 1 else END_GAP)
 
-    # end taps, each down to the VSS bus
+    # tie both end taps to the VSS bus
     for tap_x in (tap_left, x):
         tap_bar(draw, tap_x, y, tap_x + TAP_WIDTH, y + PAIR_W, well="p")
         lay.to_bus(tap_x + TAP_WIDTH / 2, y + 0.3, "T", "VSS")
@@ -138,7 +138,7 @@ def pair_row(draw, lay, x, y):
 
 
 def drain_up(draw, lay, x, top, net):
-    """Drain strip up and over to the nearest rising-stub place of the slot grid, then to F1 or F2."""
+    """Drain strip up, over to the nearest place of a rising stub on the slot grid, and on to F1 or F2"""
     index = round((x + STUB_OFFSET - X0 - UNIT_W / 2) / SLOT)
     target = X0 + index * SLOT + UNIT_W / 2 - STUB_OFFSET
     jog = top + 0.3
@@ -148,7 +148,7 @@ def drain_up(draw, lay, x, top, net):
 
 
 def mirror_row(draw, lay, x, y):
-    """Tail, bias diode, clamp and the two NMOS cascode stacks, sources on the bottom tap."""
+    """Tail, bias diode, clamp and the two NMOS cascode stacks, with their sources on the bottom tap"""
     tap = y - 0.5
     devices = [
         (0.42, (0.15,), ("tap", "VBN"), ("ENB",), {"jog": -0.6}),
@@ -161,7 +161,7 @@ def mirror_row(draw, lay, x, y):
     ]
     end = plain_row(draw, lay, x, y, devices, NSDM, "T", 1, tap)
 
-    # bottom p-tap under every source
+    # draw the bottom p-tap
     tap_bar(draw, x - 0.5, tap - TAP_WIDTH, end + 0.5, tap, well="p")
     return x - 0.5, end + 0.5, tap - TAP_WIDTH
 
@@ -172,7 +172,7 @@ def build(path):
     draw = Drawing(cell)
     lay = Channels(draw)
 
-    # vertical plan, from the bottom tap up
+    # plan the rows from the bottom tap up
     mirror_y = 0.5 + TAP_WIDTH + 0.5
     channel_t = mirror_y + 4.0 + 0.9
     top_t = lay.channel("T", channel_t, ["VBN", "VBP", "OUT", "O1", "VCN2", "ENB", "TAIL", "INN", "INP", "VSS"])
@@ -182,14 +182,14 @@ def build(path):
     rows, well_left, well_right, well_bottom, height = pmos_rows(draw, lay, pair_top + 0.9)
     assert well_bottom >= pair_top + 0.34, "n-well too close to the input pair"
 
-    # NMOS rows centred under the n-well
+    # centre the NMOS rows under the n-well
     centre = (well_left + well_right) / 2
     pair_width = 2 * (TAP_WIDTH + END_GAP) + 6 * (2 * UNIT_STRIP + PAIR_L) + 5 * GAP
     pair_row(draw, lay, centre - pair_width / 2, pair_y)
     mirror_width = 5 * 2 * UNIT_STRIP + 0.15 + 16.0 + 2 * (3 * UNIT_STRIP + 5.0) + 6 * GAP
     tap_left, tap_right, tap_bottom = mirror_row(draw, lay, centre - mirror_width / 2, mirror_y)
 
-    # risers at both sides, joining the channels
+    # join the channels with risers at both sides
     left = [("F1", [("C", "F1"), ("A", "F1")]), ("VBP", [("T", "VBP"), ("B", "VBP"), ("A", "VBP")]),
             ("O1", [("T", "O1"), ("B", "O1")]), ("VSS", [("T", "VSS")])]
     right = [("F2", [("C", "F2"), ("A", "F2")]), ("VBN", [("T", "VBN"), ("B", "VBN")]),
@@ -200,7 +200,7 @@ def build(path):
             x = edge + side * (number + 1) * RISER_PITCH
             ys = [lay.y(*key) for key in buses]
             if net == "VSS":
-                # the VSS riser also lands on the bottom tap through a met2 pad
+                # land the VSS riser on the bottom tap too
                 tap_y = tap_bottom + TAP_WIDTH / 2
                 draw.rect(MET1, x - 0.2, tap_y - 0.3, tap_left + 0.3, tap_y + 0.3)
                 met1_to_met2(draw, x, tap_y)
@@ -211,7 +211,7 @@ def build(path):
     outer_left = well_left - (len(left) + 1) * RISER_PITCH
     outer_right = well_right + (len(right) + 1) * RISER_PITCH
 
-    # port buses run out to an edge, where they carry their pins
+    # run the port buses out to an edge and pin them
     ports = {("T", "INP"): -1, ("T", "INN"): -1, ("T", "VCN2"): -1, ("T", "ENB"): -1,
              ("B", "VGP"): -1, ("B", "VCP"): 1, ("B", "VBN"): 1, ("B", "VBP"): -1, ("B", "OUT"): 1}
     for (channel, net), side in ports.items():
@@ -220,7 +220,7 @@ def build(path):
         draw.label(MET2, net, x, lay.y(channel, net), half=0.15)
     lay.buses(reach)
 
-    # inner nets that the benches probe
+    # name the inner nets that the benches probe
     for channel, net in (("A", "F1"), ("A", "F2"), ("B", "O1"), ("T", "TAIL")):
         net_label(draw, MET2, net, min(lay.taps[(channel, net)]), lay.y(channel, net))
     draw.label(MET1, "VSS", (tap_left + tap_right) / 2, tap_bottom + TAP_WIDTH / 2, half=0.15)

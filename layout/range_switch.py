@@ -25,7 +25,7 @@ def build(path):
         + [("contact", [(1, "VCP", 0.0)]), "dummy"]
     right_edge = X0 + (len(slots) - 1) * SLOT + UNIT_W
 
-    # vertical plan, from the bottom tap up
+    # plan the rows from the bottom tap up
     tap_y = 0.0
     nmos_y = tap_y + TAP_WIDTH + 0.5
     top_n = lines.channel("N", nmos_y + 8.0 + 0.9, ["RNGB_N", "YS", "VCNS_N", "VCNS_S", "VCP", "VGP"])
@@ -33,7 +33,7 @@ def build(path):
     lines.channel("U", row_y + unit_height("stack") + 0.6, ["NSW", "RNGB_U"])
     tap_u = lines.y("U", "RNGB_U") + 0.6
 
-    # replica stacks, drains down to VCNS and sources up to NSW
+    # place and wire the replica stacks
     row = UnitRow(draw, X0, row_y, "stack", True, slots)
     for index in range(2, 2 + UNITS):
         lines.down(row, index, "drain", "N", "VCNS_S")
@@ -41,7 +41,7 @@ def build(path):
     lines.contacts(row, "N")
     net_label(draw, MET1, "NR1", row.centre(2), row.strip_middle("middle"))
 
-    # supply-side switch beyond the frame, in the same n-well
+    # place the supply switch beyond the frame
     left = X0 - END_GAP - TAP_WIDTH
     frame_right = right_edge + END_GAP + TAP_WIDTH
     switch_x = frame_right + END_GAP
@@ -49,7 +49,7 @@ def build(path):
     switch_end = plain_row(draw, lines, switch_x, row_y, devices, PSDM, "U", 1, tap_u)
     right = switch_end + END_GAP
 
-    # n-taps: the top bar over everything and the frame at both ends of the row
+    # draw the n-taps and the n-well
     tap_bar(draw, left, tap_u, right, tap_u + TAP_WIDTH)
     frame_bottom = row_y - 0.4
     tap_bar(draw, left, frame_bottom, X0 - END_GAP, tap_u)
@@ -57,7 +57,7 @@ def build(path):
     draw.rect(NWELL, left - 0.3, frame_bottom - 0.3, right + 0.3, tap_u + TAP_WIDTH + 0.3)
     draw.label(MET1, "VDD", (left + right) / 2, tap_u + TAP_WIDTH / 2, half=0.15)
 
-    # VCNS replica and clamp, sources on the bottom tap
+    # place the VCNS replica and the clamp on the bottom tap
     devices = [
         (1.0, (0.15,), ("tap", "VCNS_N"), ("RNGB_N",), {"jog": -0.6}),
         (1.0, (8.0,), ("tap", "YS"), ("VCNS_N",), {}),
@@ -69,7 +69,7 @@ def build(path):
     tap_bar(draw, nmos_x - 0.5, tap_y, nmos_end + 0.5, tap_y + TAP_WIDTH, well="p")
     draw.label(MET1, "VSS", (nmos_x + nmos_end) / 2, tap_y + TAP_WIDTH / 2, half=0.15)
 
-    # risers join the pieces of one net
+    # join the pieces of each net with risers
     left_risers = [("VCNS", [("N", "VCNS_N"), ("N", "VCNS_S")])]
     right_risers = [("RNGB", [("N", "RNGB_N"), ("U", "RNGB_U")])]
     reach = defaultdict(list)
@@ -83,7 +83,7 @@ def build(path):
     outer_left = left - (len(left_risers) + 1) * RISER_PITCH
     outer_right = right + (len(right_risers) + 1) * RISER_PITCH
 
-    # port buses run out to an edge, where they carry their pins
+    # run the port buses out to an edge and pin them
     ports = {("N", "VGP"): ("VGP", -1), ("N", "VCP"): ("VCP", -1), ("N", "VCNS_N"): ("VCNS", -1),
              ("N", "RNGB_N"): ("RNGB", 1)}
     for key, (net, side) in ports.items():
@@ -92,12 +92,12 @@ def build(path):
         draw.label(MET2, net, x, lines.y(*key), half=0.15)
     lines.buses(reach)
 
-    # RNG is a pin that no device uses, kept on its own met2 pad at the edge
+    # Pin RNG on a met2 pad of its own, because no device of the block uses it.
     rng_y = lines.y("N", "RNGB_N") - 0.75
     draw.rect(MET2, outer_right - 0.6, rng_y - 0.2, outer_right, rng_y + 0.2)
     draw.label(MET2, "RNG", outer_right - 0.3, rng_y, half=0.15)
 
-    # inner nets that the benches probe
+    # name the inner nets that the benches probe
     for key, net in ((("U", "NSW"), "NSW"), (("N", "YS"), "YS")):
         net_label(draw, MET2, net, min(lines.taps[key]), lines.y(*key))
 
