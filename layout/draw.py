@@ -1,7 +1,6 @@
 """Drawing helpers shared by the block layouts"""
 
 import math
-from collections import defaultdict
 
 import gdstk
 
@@ -366,8 +365,8 @@ class Channels:
     def __init__(self, draw):
         self.draw = draw
         self.bus_y = {}
-        self.taps = defaultdict(list)  # (channel, net): x of every via onto that bus
-        self.landings = defaultdict(list)  # (channel, net): (x, half width) of the met1 there
+        self.taps = {}  # (channel, net): x of every via onto that bus
+        self.landings = {}  # (channel, net): (x, half width) of the met1 there
 
     def channel(self, name, y, nets):
         """Place the buses of one channel from y upward and return the top bus's y"""
@@ -379,8 +378,8 @@ class Channels:
         return self.bus_y[(channel, net)]
 
     def land(self, channel, net, x, half):
-        self.taps[(channel, net)].append(x)
-        self.landings[(channel, net)].append((x, half))
+        self.taps.setdefault((channel, net), []).append(x)
+        self.landings.setdefault((channel, net), []).append((x, half))
 
     def up(self, row, index, which, channel, net):
         """Take a row's strip to a bus above it, left of the slot centre"""
