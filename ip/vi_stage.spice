@@ -205,7 +205,4 @@ XMSINJ VBN SU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.
 XMSOFF SU EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum size
 XMGOFF VGP EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ turns the pass device and every copy off in power-down
 
-* wire load estimates
-CWGP VGP VSS 50f
-CWR VR VSS 30f
 .ends vi_stage
