@@ -151,7 +151,9 @@ class Geometry:
         self.nmos_y = 24.0
         self.detector_x = 111.5
         self.detector_y = 30.8
+        self.clamp_x = 114.0
         self.clamp_y = 37.5
+        self.injector_x = 126.0
 
         # buses and pins along the top
         self.vgp_bus = (64.2, 65.2)
@@ -178,7 +180,8 @@ def draw_rset(draw, geo):
         draw.rect(layer, geo.poly_x0 - grow, geo.strip_y[0] - RSET_W / 2 - grow,
                   geo.rset_x1 + HEAD + grow, geo.strip_y[-1] + RSET_W / 2 + grow)
 
-    # dummies with both heads on the ring, so the extracted dummy is shorted
+    # Dummies are full res_high_po strips with both heads on the ring: the outer segments then see
+    # the same implant and poly on both sides, and netgen drops a resistor shorted at both ends.
     for x0, y0, x1, y1 in heads[0]:
         draw.rect(MET1, x0 + 0.05, RING / 2, x1 - 0.05, y0 + 0.5)
     for x0, y0, x1, y1 in heads[len(RSET_ROWS) - 1]:
@@ -378,9 +381,10 @@ def draw_startup(draw, geo):
     for gap, gate, bus in ((vgp_x, gates[0], geo.vgp_bus), (vcp_x, gates[1], geo.vcp_bus)):
         draw.rect(MET2, gap - 0.18, geo.detector_y + sum(gate) / 2 - 0.16, gap + 0.18, bus[1] - 0.05)
         draw.vias2(gap - 0.1, bus[0] + 0.2, gap + 0.1, bus[1] - 0.2)
+
     # VDD from the pass array's ring
-    draw.rect(MET1, geo.array_x + (COLUMNS - 1) * PITCH_X + 1.5 + CLEAR + RING / 2, geo.detector_y - 0.5, geo.detector_x - CLEAR - RING / 2,
-              geo.detector_y + 0.5)
+    ring_x = geo.array_x + (COLUMNS - 1) * PITCH_X + 1.5 + CLEAR + RING / 2
+    draw.rect(MET1, ring_x, geo.detector_y - 0.5, well_x0 + 0.2 + RING / 2, geo.detector_y + 0.5)
     draw.label(MET1, "SU", geo.detector_x + 3 * PITCH_X + 0.75, geo.detector_y + sum(strips[-1]) / 2, half=0.1)
 
     # clamps and injector, gates below their diffusion on the EN line or SU
@@ -393,9 +397,8 @@ def draw_startup(draw, geo):
     draw.vias(drain - 0.075, y + 0.135, drain + 0.075, y + 0.285)
     draw.rect(MET1, source - 0.115, y, source + 0.115, well_y1 - 0.4)
 
-    gate_x = 114.0
-    source, drain = mos(draw, gate_x, y, 2.0, 0.15, PSDM)
-    clamp_gate = gate_x + STRIP + 0.075
+    source, drain = mos(draw, geo.clamp_x, y, 2.0, 0.15, PSDM)
+    clamp_gate = geo.clamp_x + STRIP + 0.075
     draw.rect(POLY, clamp_gate - 0.075, y - 0.35, clamp_gate + 0.075, y)
     gate_pad(draw, clamp_gate, y - 0.35, metal=(0.32, 0.32), via=False)
     draw.rect(MET1, source - 0.115, y, source + 0.115, well_y1 - 0.4)
@@ -404,10 +407,9 @@ def draw_startup(draw, geo):
     draw.rect(MET1, off_gate - 0.16, y - 0.51, en_x + 0.18, y - 0.19)
     via_pad(draw, en_x, y - 0.35, metal=(0.36, 0.32))
 
-    injector_x = 126.0
-    source, drain = mos(draw, injector_x, y, 1.0, 2.0, PSDM)
-    injector_gate = injector_x + STRIP + 1.0
-    draw.rect(POLY, injector_x + STRIP, y - 0.35, injector_x + STRIP + 2.0, y)
+    source, drain = mos(draw, geo.injector_x, y, 1.0, 2.0, PSDM)
+    injector_gate = geo.injector_x + STRIP + 1.0
+    draw.rect(POLY, geo.injector_x + STRIP, y - 0.35, geo.injector_x + STRIP + 2.0, y)
     gate_pad(draw, injector_gate, y - 0.35, metal=(0.32, 0.32), via=False)
     row_drain = geo.detector_y + PITCH_Y + sum(strips[-1]) / 2
     draw.rect(MET1, injector_gate - 0.16, row_drain - 0.115, injector_gate + 0.16, y - 0.35)
