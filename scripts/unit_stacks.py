@@ -95,9 +95,6 @@ def netlist():
         "* power-down clamp on the mirror gate",
         f"XMROFF IREF ENB VSS VSS {NFET} w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6",
         "",
-        "* wire load estimates",
-        "CWIREF IREF VSS 100f",
-        "CWDUMP DUMP VSS 50f",
         ".ends trim_dac",
         "",
     ]
