@@ -130,27 +130,25 @@ def tie_comb(draw, centre, y, x0, x1):
         draw.poly_contact(centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
 
 
-def tie_dummy(draw, geo, x, y, side):
-    """A comb in the gap to one side of a lone dummy; on the ring side it runs on to the ring."""
+def tie_dummy(draw, x, y, side, ring=None):
+    """A comb in the gap to one side of a lone dummy, its strips run on to the ring's li at x = ring."""
     if side == "left":
         centre = x - 0.365
-        x0 = RING if x < RING + GAP + 0.01 else centre - 0.115
         for bottom, top in (MAIN_GATE, CASCODE_GATE):
             draw.rect(POLY, x - 0.5, y + bottom, x, y + top)
-        tie_comb(draw, centre, y, x0, x)
+        tie_comb(draw, centre, y, centre - 0.115 if ring is None else ring, x)
     else:
         centre = x + UNIT_W + 0.365
-        x1 = geo.width - RING if x + UNIT_W + GAP > geo.width - RING - 0.01 else centre + 0.115
         for bottom, top in (MAIN_GATE, CASCODE_GATE):
             draw.rect(POLY, x + UNIT_W, y + bottom, x + UNIT_W + 0.5, y + top)
-        tie_comb(draw, centre, y, x + UNIT_W, x1)
+        tie_comb(draw, centre, y, x + UNIT_W, centre + 0.115 if ring is None else ring)
 
 
 def draw_units(draw, geo, grid):
     for (row, column), net in grid.items():
         pmos_unit(draw, unit_x(column), unit_y(row), "stack")
 
-    # dummy rows: one poly across, a comb in every inner gap
+    # join each dummy row with one poly, a comb in every inner gap
     for row in (0, ROWS - 1):
         y = unit_y(row)
         for bottom, top in (MAIN_GATE, CASCODE_GATE):
@@ -159,20 +157,20 @@ def draw_units(draw, geo, grid):
             x = unit_x(column) + UNIT_W
             tie_comb(draw, x + GAP / 2, y, x, x + GAP)
 
-    # ring columns, tied to the ring
+    # tie the ring columns to the ring
     for row in range(ROWS):
-        tie_dummy(draw, geo, unit_x(0), unit_y(row), "left")
-        tie_dummy(draw, geo, unit_x(COLUMNS - 1), unit_y(row), "right")
+        tie_dummy(draw, unit_x(0), unit_y(row), "left", ring=RING)
+        tie_dummy(draw, unit_x(COLUMNS - 1), unit_y(row), "right", ring=geo.width - RING)
 
-    # dummies in the active rows, tied into the gap away from the gate contacts
+    # tie dummies in the active rows into the gap away from the gate contacts
     for row in range(1, ROWS - 1):
         for column in range(1, COLUMNS - 1):
-            if grid[(row, column)] is None:
-                side = "left" if column == ACTIVE_COLUMNS else "right"
-                neighbour = grid[(row, column + (1 if side == "right" else -1))]
-                if neighbour is None and 1 <= column + (1 if side == "right" else -1) <= ACTIVE_COLUMNS:
-                    raise PlanError(f"dummies side by side in row {row} meet in one gap")
-                tie_dummy(draw, geo, unit_x(column), unit_y(row), side)
+            if grid[(row, column)] is not None:
+                continue
+            side, beside = ("left", column - 1) if column == ACTIVE_COLUMNS else ("right", column + 1)
+            if grid[(row, beside)] is None and 1 <= beside <= ACTIVE_COLUMNS:
+                raise PlanError(f"dummies side by side in row {row} would share one gap")
+            tie_dummy(draw, unit_x(column), unit_y(row), side)
 
 
 def draw_gates(draw, geo, grid):
@@ -311,7 +309,7 @@ def gate_pad(draw, x_edge, side, bottom, top, net):
     draw.label(MET1, net, (x0 + x1) / 2, middle, half=0.1)
 
 
-def draw_switches(draw, geo, reach):
+def draw_switches(draw, geo):
     """Steering pairs, the dump diode and the clamp, in a p-tap ring below the array."""
     ring_top = -1.5
     inner_top = ring_top - RING
@@ -419,7 +417,7 @@ def build(path, plan_text=None):
     draw_gates(draw, geo, grid)
     draw_gate_lines(draw, geo)
     reach = draw_drains(draw, geo, grid)
-    lowest = draw_switches(draw, geo, reach)
+    lowest = draw_switches(draw, geo)
     draw_trunks(draw, geo, reach, lowest)
 
     # NBASE on the middle strip of one base unit
