@@ -41,8 +41,11 @@ build/gds/%.gds: layout/%.py layout/draw.py
 
 build/gds/mirror_array.gds: layout/placement.py
 
-picture: build/gds/mirror_array.gds
-	$(PYTHON_EXE) layout/render.py --gds $< --output doc/mirror_array.png
+# Pictures of the matched blocks for the documents
+picture: build/gds/mirror_array.gds build/gds/trim_dac.gds build/gds/vi_stage.gds
+	$(PYTHON_EXE) layout/render.py --gds build/gds/mirror_array.gds --output doc/mirror_array.png
+	$(PYTHON_EXE) layout/render.py --gds build/gds/trim_dac.gds --output doc/trim_dac.png --size 700x690
+	$(PYTHON_EXE) layout/render.py --gds build/gds/vi_stage.gds --output doc/vi_stage.png --size 1400x660
 
 # Datasheet plots from the last sign-off run
 plots:

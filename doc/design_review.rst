@@ -58,9 +58,11 @@ case in every sign-off run.
        passives one code is 1.75 % of the target, and the stack reached
        2.26 %.
      - high
-     - Budget at that corner, MSB built from 16 LSB unit fingers, and the
+     - Budget at that corner, MSB built from 16 LSB unit stacks, and the
        routine reads the four outputs summed.
-     - trim_lo and trim_hi; the trim bench prints dac_error_lsb
+     - trim_lo and trim_hi; the trim bench prints dac_error_lsb; dac_weights
+       on the drawn DAC alone; tests/test_dac_placement.py and the planted
+       fault dac_bit3_exchanged for every bit's centroid on the drawn GDS
    * - 6
      - The R_SET spread left out the poly-width shift of the ss and ff
        libraries, and a 0.35 um resistor put the untrimmed error at
@@ -179,8 +181,9 @@ case in every sign-off run.
        conditions would make the model agree by construction.
      - medium
      - The model takes its parameters from separate block runs.
-     - model_agreement and the planted fault dac_msb_half, which removes
-       8 of the MSB's 16 units and must fail it
+     - model_agreement and the planted fault dac_msb_half, which straps
+       8 of the MSB's 16 units to the base in the schematic and the drawing
+       and must fail it
    * - 16
      - The source-routing budget used the wrong sensitivity and twice the row
        current.
