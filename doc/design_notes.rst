@@ -483,3 +483,47 @@ as the function bench does. No operating point is solved at ss_cold any more,
 and compliance reads 0.0501 % and supply 0.0222 % there, against 0.0469 % and
 0.0218 % from the fallback point (`signoff sim signoff/bias_distributor.toml
 BENCH --corner ss_cold` on commit ac98e01).
+
+Every block extracted
+---------------------
+
+With every analog block simulated from its extracted layout, every row of
+the whole circuit still holds, and no figure moved by more than a quarter of
+its margin from the run on the schematics (`signoff run
+signoff/bias_distributor.toml` on commit 46cf7f6, schematics with the
+extracted mirror array, against commit 1bc32a4, every block extracted). The
+largest moves are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematics
+     - Extracted
+     - Cause
+   * - phase_margin_lo at ss_cold
+     - 69.39 deg
+     - 67.72 deg
+     - the wiring capacitance of VGP, 276 fF summed over the extracted
+       blocks against the 50 fF estimate, and of VR, 47 fF against 30 fF
+   * - startup_pd at ss_cold
+     - 4.65 us
+     - 4.99 us
+     - the same capacitance, charged by the start-up current
+   * - mismatch_lo at ss_cold
+     - 0.367 %
+     - 0.351 %
+     - new draws, because the extracted netlists name their devices afresh
+       and the draws follow the instance names
+   * - range_settle at ff_hot
+     - 1.80 us
+     - 1.76 us
+     - the switched cascode gate line VCNS, 19 fF extracted in range_switch
+       against the 100 fF estimate
+
+The DC figures (trim, compliance, supply, model, offsets) move by less than
+0.002 % of the current, because a capacitance-only extraction changes no DC
+path. Magic extracts R_SET's segments as the kit's fixed-width
+res_high_po_2p85 and the nulling resistor as res_high_po_1p41. The V-to-I
+stage's own row reads the same I_R from them as from the schematic's
+res_high_po at w 2.85 (9.9641 uA at tt).

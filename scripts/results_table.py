@@ -20,12 +20,17 @@ def rows(config):
 
 
 def limit(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
     if "min" in row:
         return f"at least {row['min']:g}"
     return f"at most {row['max']:g}"
 
 
 def worst(row, values):
+    """The value nearest to a bound; with both bounds, the one with the least margin."""
+    if "min" in row and "max" in row:
+        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
     return min(values) if "min" in row else max(values)
 
 
@@ -58,9 +63,16 @@ def source(label, drawn, bench):
     if label == "layout":
         return "extracted layout"
     if label == "schematic" and drawn:
-        words = "schematic, extracted " + ", ".join(name.replace("_", " ") for name in drawn)
+        if set(drawn) == set(ANALOG):
+            words = "every analog block extracted, logic from its routed netlist"
+        else:
+            words = "schematic, extracted " + ", ".join(name.replace("_", " ") for name in drawn)
         return "model against " + words if bench == "model" else words
     return label
+
+
+# Blocks that are drawn by the project, as against the logic's kit cells
+ANALOG = ["ota_fc", "vi_stage", "cascode_bias", "trim_dac", "mirror_array", "range_switch"]
 
 
 def datasheet_table(config, figures, labels):

@@ -62,6 +62,27 @@ the nominal current. While PD is 1 the control logic forces the block off, the
 
 ## Layout
 
+Every analog block is drawn, each by one short gdstk script in layout/ that
+shares the drawing helpers of layout/draw.py (layers, contacts and vias, the
+PMOS unit stack and tap bars). Each block is drawn unit for unit as its
+schematic has it, so LVS matches without merging. Every PMOS copy of I_R, in
+the pass stack, the DAC and the bias replicas, is the same unit stack: a
+1.5/1 main device under a 1.5/0.5 cascode, drawn by one function, with its
+own middle node. The control logic comes from the stock OpenROAD flow, and
+ip/bias_ctrl.spice is generated from the flow's routed netlist, so the logic
+that is simulated is the logic that is routed.
+
+| Block | Size (um) | Matching | Own row |
+|---|---|---|---|
+| mirror_array | 275.2 x 67.2 | mirror and cascode arrays common-centroid, point-symmetric halves, equal second moments, dummy columns, guard rings | array_offset_lo, array_offset_hi |
+| trim_dac | 50.1 x 49.0 | 84 unit stacks in one n-well, every bit and the base common-centroid about bit 0, a ring of dummy units, switches outside the array | dac_weights |
+| vi_stage | 138.9 x 65.3 | 69 pass units with a ring of dummy units, R_SET's three segments side by side between dummy segments with the diode at RD, the Miller capacitor on its own area | rset_current |
+| ota_fc | 59.4 x 43.1 | input pair ABBA with dummies, tail beside its diode, fold sources and cascodes interdigitated | ota_offset |
+| cascode_bias | 57.0 x 29.8 | replica copies as unit stacks with dummy units at the row ends | cascode_levels |
+| range_switch | 43.6 x 19.7 | replica copies as unit stacks with dummy units at the row ends | range_vcns_on, range_vcns_off |
+
+![Drawn mirror array](doc/mirror_array.png)
+
 The output mirror array is the drawn core of the block. The mirror devices
 sit in two rows below the cascode array, column for column, with one straight
 drain-to-source strap per column. The array has 21 columns: the reference
@@ -72,28 +93,42 @@ source bus, tied to VSS only on the array's axis, and p+ guard rings tied to
 VSS run around both arrays and between them. The four output buses and IREF
 run over the cascode array with equal length and the same neighbours.
 
-![Drawn mirror array](doc/mirror_array.png)
+![Drawn trim DAC](doc/trim_dac.png)
 
-layout/mirror_array.py draws the array with gdstk from the placement table in
+The trim DAC holds its 84 unit stacks in a 7 x 13 array inside a ring of
+dummy units. Bit 0 sits at the centre, and every other bit and 46 base units
+pair up point-symmetrically about it. Seven spare slots hold dummies whose
+positions sum to zero, so the seven base units facing them do too. The
+steering switches, the dump diode and the power-down clamp sit below the array
+in their own p+ ring.
+
+![Drawn V-to-I stage](doc/vi_stage.png)
+
+In the V-to-I stage the 69 pass units sit in three rows of 23 inside a ring of
+dummy units. R_SET's three segments of res_high_po run straight, side by side
+and in one orientation, between two dummy segments whose ends are tied to VSS,
+and the diode sits at the end of the third segment. The Miller capacitor has
+its own area, and the start-up detector and the clamps sit in their own n-well
+away from the matched devices.
+
+layout/mirror_array.py draws the array from the placement table in
 layout/placement.py, the same table from which scripts/mirror_netlist.py
-types out ip/mirror_array.spice. `make layout` writes
-build/gds/mirror_array.gds, and `make picture` renders doc/mirror_array.png
-from it with KLayout's Python module. The GDS is not committed, and CI draws
-it from source. tests/test_placement.py rebuilds every output's columns from
-the drawing alone and checks its first and second moments and its end slots.
+types out ip/mirror_array.spice. `make layout` writes every block's GDS to
+build/gds/, and `make picture` renders the three pictures above with KLayout's
+Python module. The GDS is not committed, and CI draws it from source. Two
+pytest files check the placements on the drawn GDS, never on a script's own
+table: tests/test_placement.py rebuilds every output of the mirror array and
+checks its first and second moments and its end slots, and
+tests/test_dac_placement.py traces every DAC unit to its bit and checks that
+each bit's centroid is the array's centre.
 
-signoff/mirror_array.toml signs the array off on its own: DRC in Magic and
-KLayout, LVS in netgen, extraction with the resistance and capacitance of the
-wiring, and a DC bench of the extracted array at nominal models (a 10 uA
-reference, outputs held at 0.9 V). Its figures below come from the same CI
-run as the results of the whole circuit.
+Each block has its own configuration in signoff/ of kind analog: DRC in Magic
+and KLayout, LVS in netgen, extraction with the capacitance of the wiring
+(the mirror array with its resistance too, so that the source buses are
+simulated) and one row on the block alone. The whole-circuit configuration
+simulates every block from its extracted layout.
 
-The drawn array measures 275.0 um by 67.0 um (18511 um2).
-
-| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|---|
-| array_offset_lo | at most 0.2 | % | 0.00222 | – | – | extracted layout |
-| array_offset_hi | at most 0.2 | % | 2.858e-05 | – | – | extracted layout |
+BLOCK_TABLE
 
 ## Results
 
