@@ -73,16 +73,19 @@ Testbenches
 Each block is covered by its shortest testbench: function for the whole DC
 path, compliance for the mirror array and the cascodes, supply for the supply
 rejection, loop for the OTA and the V-to-I stage, startup for the start-up
-branch and the control logic, and trim for the DAC. The trim rows are held at
-27 C and 1.8 V, so the trim testbench runs only at the four crossings that move
-the process or the passives (ss_cold_rhigh, ff_hot_rlow, sf_cold and fs_cold).
-The mismatch, quiescent, drift and range-settling testbenches are not run at
-the crossings.
+branch and the control logic, and trim for the DAC. Every DC testbench runs at
+the crossings too, so that no DC operating point is left untried: mismatch
+(its nominal draw, for the offset rows), drift and model. The trim and model
+rows are held at 27 C and 1.8 V, so those two testbenches run only at the four
+crossings that move the process or the passives (ss_cold_rhigh, ff_hot_rlow,
+sf_cold and fs_cold). The quiescent and range-settling testbenches are not run
+at the crossings.
 
-Every run simulates the schematics of the blocks with their estimated wire
-loads, and the mirror array from its drawn layout, extracted with resistance
-and capacitance. signoff reports such a figure as "on the schematic", because
-the other blocks are schematic.
+Every run simulates every analog block from its extracted layout, the mirror
+array with the resistance and capacitance of its wiring and the other blocks
+with its capacitance, and the control logic from its routed netlist. signoff
+still reports such a figure as "on the schematic", because the logic's kit
+cells are simulated from the kit's SPICE.
 
 Running the crossings
 ---------------------
@@ -91,11 +94,13 @@ Build the netlists and the layout, then run every crossing::
 
     make crossings
 
-The target runs two simulations at a time with ``signoff sim``, goes on after
-a missed row or a failed run, prints every row line and collects them in
-build/crossings/rows.txt. It exits non-zero when any row is missed. The logs
-of each run stay in build/crossings/BENCH.CORNER/. A whole run takes about
-45 minutes on two cores, of which the four trim runs take about half.
+The target runs two simulations at a time with ``signoff sim`` (set
+CROSSING_JOBS for more), goes on after a missed row or a failed run, prints
+every row line and collects them in build/crossings/rows.txt. It exits
+non-zero when any row is missed or when any run's log shows a DC operating
+point that fell back to ngspice's transient operating point. The logs of each
+run stay in build/crossings/BENCH.CORNER/. The 50 runs took 12 minutes
+47 seconds with seven at a time on 8 cores, and 71 CPU-minutes.
 
 To refill the results table of this page from the last run, use::
 
@@ -104,14 +109,19 @@ To refill the results table of this page from the last run, use::
 Results
 -------
 
-Every figure below comes from the schematic with the extracted mirror array.
-The untrimmed function error is held only to the trim's reach at the
-crossings, because the typical corner alone holds the untrimmed accuracy.
+Every figure below comes from the extracted layouts of the analog blocks.
+No DC point of any run fell back to a transient operating point. The
+untrimmed function error is held only to the trim's reach at the crossings,
+because the typical corner alone holds the untrimmed accuracy. Against the
+previous run on the schematics (commit 7843b1f), no figure moved by more than
+a tenth of its margin except the phase margins, which fell by up to 1.7 deg
+(ff_hot_rlow and fs_cold), an eighth of their margin, with the wiring
+capacitance of VGP.
 
 .. results table begin
 
 The table below is typed out by scripts/crossings_table.py from the rows of ``make crossings``
-on commit 7843b1f. A figure in bold is missed, and a dash marks a crossing where the row is not run.
+on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -129,32 +139,32 @@ on commit 7843b1f. A figure in bold is missed, and a dash marks a crossing where
    * - function
      - function_corners
      - at most 30 %
-     - 8.793
-     - 8.643
+     - 8.797
+     - 8.636
      - 13.89
-     - 14.11
-     - 18.32
-     - 5.992
+     - 14.12
+     - 18.33
+     - 5.98
      - met
    * - trim
      - trim_lo
      - at most 2 %
      - –
      - –
-     - 0.266
-     - 0.901
-     - 0.2452
-     - 0.89
+     - 0.269
+     - 0.899
+     - 0.2373
+     - 0.881
      - met
    * - trim
      - trim_hi
      - at most 2 %
      - –
      - –
-     - 0.1163
-     - 0.7668
-     - 0.3812
-     - 0.7532
+     - 0.116
+     - 0.766
+     - 0.3762
+     - 0.7515
      - met
    * - trim
      - trim_span_down
@@ -164,7 +174,7 @@ on commit 7843b1f. A figure in bold is missed, and a dash marks a crossing where
      - 23.17
      - 23.16
      - 23.16
-     - 23.16
+     - 23.17
      - met
    * - trim
      - trim_span_up
@@ -173,98 +183,138 @@ on commit 7843b1f. A figure in bold is missed, and a dash marks a crossing where
      - –
      - 21.7
      - 21.69
-     - 21.69
-     - 21.69
+     - 21.68
+     - 21.7
+     - met
+   * - mismatch
+     - offset_lo
+     - at most 0.2 %
+     - 0.002751
+     - 0.001764
+     - 0.002423
+     - 0.001974
+     - 0.002895
+     - 0.002715
+     - met
+   * - mismatch
+     - offset_hi
+     - at most 0.2 %
+     - 4.385e-05
+     - 2.79e-05
+     - 4.017e-05
+     - 3.066e-05
+     - 5.29e-05
+     - 4.446e-05
+     - met
+   * - drift
+     - drift
+     - at most 4 %
+     - 1.121
+     - 1.187
+     - 1.539
+     - 1.66
+     - 1.709
+     - 1.068
+     - met
+   * - model
+     - model_agreement
+     - at most 1 %
+     - –
+     - –
+     - 0.0304
+     - 0.03362
+     - 0.04671
+     - 0.02604
      - met
    * - compliance
      - compliance
      - at most 1 %
-     - 0.06578
-     - 0.05423
-     - 0.05513
-     - 0.06124
-     - 0.04528
-     - 0.07058
+     - 0.07023
+     - 0.05163
+     - 0.05882
+     - 0.05805
+     - 0.05996
+     - 0.05441
      - met
    * - supply
      - supply
      - at most 0.5 %
-     - 0.02177
-     - 0.009917
-     - 0.01782
+     - 0.02216
+     - 0.009913
+     - 0.01807
      - 0.01057
-     - 0.02766
-     - 0.01848
+     - 0.0292
+     - 0.01725
      - met
    * - loop
      - phase_margin_lo
      - at least 55 deg
+     - 68.52
+     - 73.62
+     - 72.61
+     - 70.13
      - 69.77
-     - 75.14
-     - 73.88
-     - 71.86
-     - 70.99
-     - 69.83
+     - 68.12
      - met
    * - loop
      - phase_margin_hi
      - at least 55 deg
+     - 68.27
+     - 73.5
+     - 72.41
+     - 69.98
      - 69.52
-     - 75.04
-     - 73.68
-     - 71.71
-     - 70.7
-     - 69.62
+     - 67.89
      - met
    * - startup
      - startup_ramp
      - at most 20 us
-     - 0.3994
-     - 1.052
-     - 2.703
-     - 0.3535
-     - 1.782
-     - 1.678
+     - 0.4136
+     - 1.03
+     - 2.954
+     - 0.3744
+     - 1.941
+     - 1.676
      - met
    * - startup
      - startup_pd
      - at most 20 us
-     - 2.853
-     - 5.705
-     - 6.092
-     - 3.461
-     - 4.379
-     - 4.346
+     - 2.867
+     - 5.94
+     - 6.344
+     - 3.538
+     - 4.561
+     - 4.436
      - met
    * - startup
      - pd_outputs_off
      - at most 0.1 uA
-     - 0.001229
+     - 0.00123
      - 0.002431
-     - 0.001236
+     - 0.001237
      - 0.002469
-     - 0.001123
+     - 0.001124
      - 0.001264
      - met
    * - startup
      - range_reached
      - at most 1 %
-     - 0.1672
-     - 0.1533
-     - 0.1788
-     - 0.1466
-     - 0.2276
-     - 0.1961
+     - 0.1693
+     - 0.1507
+     - 0.1815
+     - 0.1442
+     - 0.2449
+     - 0.1818
      - met
    * - startup
      - pd_supply_off
      - at most 0.5 uA
-     - 0.01839
-     - 0.018
-     - 0.01954
-     - 0.01748
-     - 0.01806
-     - 0.01858
+     - 0.01914
+     - 0.04449
+     - 0.02012
+     - 0.05805
+     - 0.01859
+     - 0.01912
      - met
 
 .. results table end
