@@ -54,8 +54,8 @@ plots:
 # Model records over every corner, temperature and code, from the last sign-off run's parameters
 .PHONY: model-records
 model-records: model
-	@test -n "$(RUN)" || { echo "model-records: name the sign-off run, for example RUN='the CI run of commit abc1234'"; exit 1; }
-	$(PYTHON) scripts/model_records.py build/signoff/bias_distributor --name "$(RUN)" --output doc
+	$(if $(RUN),,$(error model-records: name the sign-off run, for example RUN='the CI run of commit abc1234'))
+	$(PYTHON) scripts/model_records.py build/signoff/bias_distributor --name "$$RUN" --output doc
 
 # Control logic through the stock OpenROAD flow
 .PHONY: flow
@@ -129,17 +129,19 @@ crossings-table:
 	$(PYTHON) scripts/crossings_table.py
 
 # Line transient and power-down glitch at the sign-off corners, outside CI
+# RUN reaches the scripts through the environment, so that quotes or backticks in it are never run.
+export RUN
 TRANSIENT_CORNERS := tt ss_cold ff_hot
 
 .PHONY: transients
 transients: netlists layout model
-	@test -n "$(RUN)" || { echo "transients: name the run, for example RUN='the run of commit abc1234'"; exit 1; }
+	$(if $(RUN),,$(error transients: name the run, for example RUN='the run of commit abc1234'))
 	@rm -rf build/transients && mkdir -p build/transients
 	@for corner in $(TRANSIENT_CORNERS); do \
 		signoff sim transients/transients.toml transients -j 1 --corner $$corner --out build/transients/$$corner \
 			> build/transients/$$corner.txt 2>&1 & \
 	done; wait
-	$(PYTHON) scripts/transients_table.py --name "$(RUN)"
+	$(PYTHON) scripts/transients_table.py --name "$$RUN"
 
 pending:
 	@echo "signoff/pending:"
