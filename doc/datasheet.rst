@@ -103,10 +103,12 @@ The table gives the least, typical and greatest figure over the three
 sign-off corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, low
 resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, high resistors and
 capacitors). The typical figure is the tt one. Every figure comes from
-ngspice simulations of the blocks' schematics with the mirror array
-extracted from its drawn layout (resistance and capacitance), in the
-release run of commit c342f57 (`signoff run signoff/bias_distributor.toml
---release`), unless the Source column says otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
+ngspice simulations of every analog block extracted from its drawn layout
+(the mirror array with the resistance and capacitance of its wiring, the
+other blocks with its capacitance) and of the control logic from its routed
+netlist, in the release run of commit 1997a9f (`signoff run
+signoff/bias_distributor.toml --release`), unless the Source column says
+otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
 the mismatch rows are the sigma of 30 fixed-seed samples.
 
 .. list-table:: Output current at code 16, before trim, output 0 into its load
@@ -118,7 +120,7 @@ the mismatch rows are the sigma of 30 fixed-seed samples.
      - Greatest
      - Unit
    * - 10 uA range
-     - 9.150 (ff_hot)
+     - 9.151 (ff_hot)
      - 9.972
      - 10.88 (ss_cold)
      - uA
@@ -138,14 +140,14 @@ the mismatch rows are the sigma of 30 fixed-seed samples.
      - 1.563 (ff_hot)
      - V
    * - DC loop gain of the V-to-I loop
-     - 70.7 (ff_hot)
+     - 71.0 (ff_hot)
      - 97.9
-     - 100.4 (ss_cold)
+     - 100.2 (ss_cold)
      - dB
    * - Unity-gain frequency of the V-to-I loop
-     - 1.20 (ff_hot)
-     - 1.88
-     - 2.80 (ss_cold)
+     - 1.18 (ff_hot)
+     - 1.79
+     - 2.56 (ss_cold)
      - MHz
 
 These figures were read from the logs of the function and loop testbenches of
@@ -169,112 +171,112 @@ the sign-off configuration, and its Source column says what was simulated.
      - 0.4202
      - 0.4202
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - function_corners
      - untrimmed output error at code 16, worst of four outputs and both ranges, at every corner; 30% is the trim's reach (code 0 gives 0.768 of code 16)
      - 0.4202
      - 0.4202
-     - 8.788
+     - 8.791
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - mismatch_lo
      - sigma of (I0 - I3) over the mean of the four outputs, 10 uA range, fixed-seed mismatch
-     - 0.2892
-     - 0.3351
-     - 0.3826
+     - 0.2649
+     - 0.3071
+     - 0.3508
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - mismatch_hi
      - sigma of (I0 - I3) over the mean of the four outputs, 40 uA range, fixed-seed mismatch
-     - 0.1215
-     - 0.1408
-     - 0.1608
+     - 0.1325
+     - 0.1536
+     - 0.1755
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - trim_lo
      - trimmed error from 10.0 uA, worst of four outputs
-     - 0.159
+     - 0.161
      - 0.2805
-     - 0.457
+     - 0.453
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - trim_hi
      - trimmed error from 40.0 uA, worst of four outputs
-     - 0.02475
+     - 0.0255
      - 0.42
      - 0.42
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - trim_span_down
      - 1 - I(code 0) / I(code 16), the smaller of both ranges
-     - 23.17
+     - 23.16
      - 23.17
      - 23.17
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - trim_span_up
      - I(code 31) / I(code 16) - 1, the smaller of both ranges
-     - 21.7
+     - 21.69
      - 21.7
      - 21.7
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - compliance
      - (max - min) / I(0.9 V) for outputs from 0.55 V to vdd - 0.2 V, worst output and range
-     - 0.04687
+     - 0.05055
      - 
-     - 0.04687
+     - 0.05055
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - supply
      - (max - min) / I(1.8 V) for vdd from 1.62 to 1.98 V, outputs at 0.9 V, worst output and range
-     - 0.009917
-     - 0.01087
-     - 0.02178
+     - 0.009919
+     - 0.01089
+     - 0.02216
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - phase_margin_lo
      - V-to-I loop phase margin, 10 uA range
-     - 69.07
-     - 72.54
-     - 75.44
+     - 67.72
+     - 71
+     - 73.93
      - deg
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - phase_margin_hi
      - V-to-I loop phase margin, 40 uA range
-     - 68.82
-     - 72.36
-     - 75.31
+     - 67.48
+     - 70.81
+     - 73.81
      - deg
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - startup_ramp
      - from the end of a 10 us supply ramp until every output is within 1% of its final value
-     - 0.5156
-     - 0.8157
-     - 2.185
+     - 0.5217
+     - 0.8048
+     - 2.277
      - us
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - startup_pd
      - from power-down release until every output is within 1% of its final value
-     - 3.288
-     - 3.951
-     - 5.01
+     - 3.677
+     - 4.04
+     - 5.182
      - us
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - quiescent
      - supply current less the delivered outputs, 40 uA range, from a transient
      - 37.15
      - 37.15
      - 37.15
      - uA
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - model_agreement
      - Verilog-A model against transistors on output current, every trim code, both ranges
-     - 0.02569
-     - 0.03194
-     - 0.03467
+     - 0.02537
+     - 0.03192
+     - 0.03614
      - %
-     - model against schematic, extracted mirror array
+     - model against every analog block extracted, logic from its routed netlist
    * - logic_bench
      - failed checks of the self-checking bench against the reference model
      - 0
@@ -316,63 +318,63 @@ the sign-off configuration, and its Source column says what was simulated.
      - 1.064
      - 1.171
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - range_settle
      - after a range change, until every output is within 1% of its new value
-     - 1.426
-     - 1.596
-     - 1.818
+     - 1.412
+     - 1.557
+     - 1.76
      - us
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - offset_lo
      - largest difference between any two outputs over their mean, 10 uA range, nominal models with the extracted source buses of the drawn array
-     - 0.001764
+     - 0.001765
      - 0.002217
-     - 0.002752
+     - 0.002751
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - offset_hi
      - largest difference between any two outputs over their mean, 40 uA range, nominal models with the extracted source buses of the drawn array
-     - 2.71e-05
-     - 3.492e-05
-     - 4.646e-05
+     - 2.694e-05
+     - 3.491e-05
+     - 4.685e-05
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - pd_outputs_off
      - largest output current while PD is asserted and settled, either range
      - 0.001237
-     - 0.00139
-     - 0.002468
+     - 0.001389
+     - 0.002469
      - uA
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - range_reached
      - settled 40 uA output after PD release in the 40 uA range against four times the settled 10 uA output, worst output
-     - 0.1399
+     - 0.1377
      - 0.1423
-     - 0.2021
+     - 0.2053
      - %
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - pd_supply_off
      - supply current while PD is asserted and settled, less the loads, either range
-     - 0.01814
-     - 0.02261
-     - 0.02261
+     - 0.01868
+     - 0.02334
+     - 0.06041
      - uA
-     - schematic, extracted mirror array
+     - every analog block extracted, logic from its routed netlist
    * - model_temp
      - Verilog-A model against transistors at -40 and 125 C, code 16, both ranges, with the parameters of the 27 C block runs
-     - 0.02083
      - 0.02193
-     - 0.02375
+     - 0.02193
+     - 0.0222
      - %
-     - model against schematic, extracted mirror array
+     - model against every analog block extracted, logic from its routed netlist
    * - model_compliance
      - Verilog-A model against transistors with every output held at 0.55 V and at VDD - 0.2 V, code 16, both ranges
-     - 0.004686
-     - 0.006339
-     - 0.007504
+     - 0.004758
+     - 0.006337
+     - 0.007667
      - %
-     - model against schematic, extracted mirror array
+     - model against every analog block extracted, logic from its routed netlist
 
 The trim moves every output together, so the output-to-output mismatch and
 offset are the same before and after trim. The offset is the largest
@@ -411,12 +413,20 @@ Start-up and power-down
 A start-up branch lifts the OTA bias out of the zero-current state, so the
 block starts from a supply ramp and from PD release without help. After a
 10 us supply ramp, every output is within 1 % of its final value in
-2.2 us or less, and after PD release in 5.1 us or less. While PD is 1, each
-output sinks less than 0.003 uA and the block draws less than 0.03 uA. When
-PD is asserted in the 40 uA range, each output pulls briefly to about 66 uA
-before it turns off. At tt the pulse lasts about 1 ns and carries about
-12 fC beyond the running current, which moves the 2 pF load of the testbench
-by about 6 mV.
+2.3 us or less, and after PD release in 5.2 us or less. While PD is 1, each
+output sinks less than 0.003 uA and the block draws less than 0.07 uA. When
+PD is asserted in the 40 uA range, each output pulls briefly to 62 to 65 uA
+before it turns off. The pulse lasts under 1 ns and carries 7.5 to 12.8 fC
+beyond the running current, which dips the 2 pF load of the testbench by 3.1
+to 5.3 mV.
+
+A supply edge of 0.36 V/us between 1.62 V and 1.98 V moves the outputs by up
+to 8.2 % while it lasts, and every output is back within 1 % of its final
+value 1.7 us or less after the edge starts. The table below gives both
+transients at each corner.
+
+.. include:: transients.rst
+   :start-after: .. table start
 
 Changing RANGE while the block runs settles to 1 % in 2 us or less (range
 settling in the table). The mirror gates stay on one node in both ranges, so
@@ -453,7 +463,7 @@ compared points: I16 and its temperature terms from the V-to-I stage at
 -40, 27 and 125 C, the code-16 ratio from the DAC into a diode sized like a
 mirror half, the unit gain and the range ratio from the extracted array fed
 with a reference current, and R_out from a compliance sweep of the array.
-Against the transistors, at 27 C and 1.8 V, the model agrees to 0.035 %
+Against the transistors, at 27 C and 1.8 V, the model agrees to 0.037 %
 over all 32 codes in both ranges (model_agreement in the table). At -40 and
 125 C it agrees to 0.024 % or better at code 16 (model_temp), and with every
 output held at 0.55 V or at VDD - 0.2 V to 0.008 % or better
@@ -467,7 +477,7 @@ transistors. `make model-records RUN='...'` runs the compiled model in
 ngspice with the parameters that the model bench took at each sign-off corner,
 over every trim code in both ranges and from -40 to 125 C in steps of 1 C,
 with the outputs held at 0.9 V. The records here use the parameters of the
-release run of commit c342f57. The drift of each corner is that of its own
+release run of commit 1997a9f. The drift of each corner is that of its own
 trimmed code, the code that the trim testbench picked at 27 C.
 
 .. include:: model_records.rst
@@ -475,7 +485,7 @@ trimmed code, the code that the trim testbench picked at 27 C.
 .. figure:: model_drift.png
 
    Change of the trimmed output current with temperature at each sign-off
-   corner's process, from the model (release run of commit c342f57). Both
+   corner's process, from the model (release run of commit 1997a9f). Both
    ranges follow the same curve, because the model's temperature terms are
    those of I_R.
 
@@ -483,8 +493,8 @@ Plots
 -----
 
 The plots are drawn by scripts/datasheet_plots.py from the bench outputs of
-the release run of commit c342f57, the same run as the table, on the
-schematics with the extracted mirror array.
+the release run of commit 1997a9f, the same run as the table, with every
+analog block extracted.
 
 .. figure:: trim_code.png
 
@@ -512,3 +522,16 @@ schematics with the extracted mirror array.
 .. figure:: mirror_array.png
 
    Drawn output mirror array (275 um by 67 um).
+
+.. figure:: trim_dac.png
+
+   Drawn trim DAC (50 um by 49 um): 84 unit stacks, each bit common-centroid
+   about bit 0 in the centre, inside a ring of dummy units, with the steering
+   switches, the dump diode and the clamp below.
+
+.. figure:: vi_stage.png
+
+   Drawn V-to-I stage (139 um by 65 um): the 69 pass units inside a ring of
+   dummy units, R_SET's three segments between two dummy segments with the
+   diode at their end (bottom), the Miller capacitor (left) and the start-up
+   detector and clamps in their own n-well (right).

@@ -132,29 +132,26 @@ BLOCK_TABLE
 
 ## Results
 
-Every whole-circuit figure below comes from ngspice simulations of the
-transistor-level blocks from their schematics, with the kit's resistors and
-capacitors and estimated wire loads, and of the mirror array from its
-extracted layout, with the resistance and capacitance of its wiring. signoff
-prints such figures as "on the schematic" because most blocks are schematic.
-The From column is read from the netlists of the run. The model rows compare
-the Verilog-A model with those transistors, the logic rows come from Icarus
-simulations of the RTL, and the flow rows from the stock OpenROAD flow of the
-control logic.
+Every whole-circuit figure below comes from ngspice simulations of every
+analog block from its extracted layout, the mirror array with the resistance
+and capacitance of its wiring and the other blocks with its capacitance, and
+of the control logic from its routed netlist, with the kit's cells,
+resistors and capacitors. signoff still prints such figures as "on the
+schematic", because the logic's kit cells are simulated from the kit's
+SPICE. The From column is read from the netlists of the run. The model rows
+compare the Verilog-A model with those transistors, the logic rows come from
+Icarus simulations of the RTL, and the flow rows from the stock OpenROAD flow
+of the control logic.
 
 The tables were typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml --release` on commit c342f57 and `signoff run
-signoff/mirror_array.toml` on commit 41ae172, whose array is the same. The
-release run ended with `SIGNOFF PASS bias_distributor: 3 passed; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals`, and took 45.2
-CPU-minutes (user and system time) and 8 minutes 57 seconds on 8 cores. The
-run of mirror_array ended `SIGNOFF PASS mirror_array: 6 passed; not
-applicable: lef, rebuilt, goals` in 16 CPU-seconds. The whole of .ci/run on
-the previous DC seeds (commit ce3437a, clean clone, empty HOME) took 56.6
-CPU-minutes and 12 minutes 16 seconds on 8 cores, against the plan's budget of
-60 CPU-minutes; the seeds of commit c342f57 save about 12 more. Each cell is
-the worst figure at that corner, and a dash marks a row that the
-specification holds at fewer corners.
+signoff/bias_distributor.toml --release` on commit 1997a9f and from
+`signoff run` of each block's own configuration on commit BLOCK_COMMIT, whose
+blocks are the same. The release run ended with `SIGNOFF PASS
+bias_distributor: 3 passed; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals`, and took 82.8 CPU-minutes (user and system time) and
+27 minutes 16 seconds with five cores. CI_TIME Each cell is the worst figure
+at that corner, and a dash marks a row that the specification holds at fewer
+corners.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -168,36 +165,36 @@ down are the project's own, beyond the locked ones.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_tt | at most 3 | % | 0.4202 | – | – | schematic, extracted mirror array |
-| function_corners | at most 30 | % | 0.4202 | 8.788 | 8.625 | schematic, extracted mirror array |
-| mismatch_lo | at most 0.6 | % | 0.3351 | 0.3826 | 0.2892 | schematic, extracted mirror array |
-| mismatch_hi | at most 0.6 | % | 0.1408 | 0.1608 | 0.1215 | schematic, extracted mirror array |
-| trim_lo | at most 2 | % | 0.2805 | 0.159 | 0.457 | schematic, extracted mirror array |
-| trim_hi | at most 2 | % | 0.42 | 0.02475 | 0.2985 | schematic, extracted mirror array |
-| trim_span_down | at least 20 | % | 23.17 | 23.17 | 23.17 | schematic, extracted mirror array |
-| trim_span_up | at least 20 | % | 21.7 | 21.7 | 21.7 | schematic, extracted mirror array |
-| compliance | at most 1 | % | – | 0.04687 | – | schematic, extracted mirror array |
-| supply | at most 0.5 | % | 0.01087 | 0.02178 | 0.009917 | schematic, extracted mirror array |
-| phase_margin_lo | at least 55 | deg | 72.54 | 69.07 | 75.44 | schematic, extracted mirror array |
-| phase_margin_hi | at least 55 | deg | 72.36 | 68.82 | 75.31 | schematic, extracted mirror array |
-| startup_ramp | at most 20 | us | 0.8157 | 2.185 | 0.5927 | schematic, extracted mirror array |
-| startup_pd | at most 20 | us | 3.951 | 5.01 | 3.813 | schematic, extracted mirror array |
-| quiescent | at most 70 | uA | 37.15 | – | – | schematic, extracted mirror array |
-| model_agreement | at most 1 | % | 0.03194 | 0.03467 | 0.02569 | model against schematic, extracted mirror array |
+| function_tt | at most 3 | % | 0.4202 | – | – | every analog block extracted, logic from its routed netlist |
+| function_corners | at most 30 | % | 0.4202 | 8.791 | 8.619 | every analog block extracted, logic from its routed netlist |
+| mismatch_lo | at most 0.6 | % | 0.3071 | 0.3508 | 0.2649 | every analog block extracted, logic from its routed netlist |
+| mismatch_hi | at most 0.6 | % | 0.1536 | 0.1755 | 0.1325 | every analog block extracted, logic from its routed netlist |
+| trim_lo | at most 2 | % | 0.2805 | 0.161 | 0.453 | every analog block extracted, logic from its routed netlist |
+| trim_hi | at most 2 | % | 0.42 | 0.0255 | 0.2983 | every analog block extracted, logic from its routed netlist |
+| trim_span_down | at least 20 | % | 23.17 | 23.16 | 23.17 | every analog block extracted, logic from its routed netlist |
+| trim_span_up | at least 20 | % | 21.7 | 21.69 | 21.7 | every analog block extracted, logic from its routed netlist |
+| compliance | at most 1 | % | – | 0.05055 | – | every analog block extracted, logic from its routed netlist |
+| supply | at most 0.5 | % | 0.01089 | 0.02216 | 0.009919 | every analog block extracted, logic from its routed netlist |
+| phase_margin_lo | at least 55 | deg | 71 | 67.72 | 73.93 | every analog block extracted, logic from its routed netlist |
+| phase_margin_hi | at least 55 | deg | 70.81 | 67.48 | 73.81 | every analog block extracted, logic from its routed netlist |
+| startup_ramp | at most 20 | us | 0.8048 | 2.277 | 0.6112 | every analog block extracted, logic from its routed netlist |
+| startup_pd | at most 20 | us | 4.04 | 5.182 | 3.856 | every analog block extracted, logic from its routed netlist |
+| quiescent | at most 70 | uA | 37.15 | – | – | every analog block extracted, logic from its routed netlist |
+| model_agreement | at most 1 | % | 0.03192 | 0.03614 | 0.02537 | model against every analog block extracted, logic from its routed netlist |
 | logic_bench | at most 0 |  | 0 | – | – | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 | – | – | RTL in Icarus |
 | flow_setup | at least 0 | ns | 10.72 | – | – | routed logic, OpenROAD flow |
 | flow_hold | at least 0 | ns | 0.1934 | – | – | routed logic, OpenROAD flow |
 | flow_route | at most 0 |  | 0 | – | – | routed logic, OpenROAD flow |
-| drift (stretch) | at most 4 | % | 1.064 | 1.119 | 1.171 | schematic, extracted mirror array |
-| range_settle (stretch) | at most 2 | us | 1.596 | 1.426 | 1.818 | schematic, extracted mirror array |
-| offset_lo | at most 0.2 | % | 0.002217 | 0.002752 | 0.001764 | schematic, extracted mirror array |
-| offset_hi | at most 0.2 | % | 3.492e-05 | 4.646e-05 | 2.71e-05 | schematic, extracted mirror array |
-| pd_outputs_off | at most 0.1 | uA | 0.00139 | 0.001237 | 0.002468 | schematic, extracted mirror array |
-| range_reached | at most 1 | % | 0.1423 | 0.2021 | 0.1399 | schematic, extracted mirror array |
-| pd_supply_off | at most 0.5 | uA | 0.02261 | 0.01814 | 0.0198 | schematic, extracted mirror array |
-| model_temp | at most 1 | % | 0.02193 | 0.02083 | 0.02375 | model against schematic, extracted mirror array |
-| model_compliance | at most 0.5 | % | 0.006339 | 0.007504 | 0.004686 | model against schematic, extracted mirror array |
+| drift (stretch) | at most 4 | % | 1.064 | 1.117 | 1.171 | every analog block extracted, logic from its routed netlist |
+| range_settle (stretch) | at most 2 | us | 1.557 | 1.412 | 1.76 | every analog block extracted, logic from its routed netlist |
+| offset_lo | at most 0.2 | % | 0.002217 | 0.002751 | 0.001765 | every analog block extracted, logic from its routed netlist |
+| offset_hi | at most 0.2 | % | 3.491e-05 | 4.685e-05 | 2.694e-05 | every analog block extracted, logic from its routed netlist |
+| pd_outputs_off | at most 0.1 | uA | 0.001389 | 0.001237 | 0.002469 | every analog block extracted, logic from its routed netlist |
+| range_reached | at most 1 | % | 0.1423 | 0.2053 | 0.1377 | every analog block extracted, logic from its routed netlist |
+| pd_supply_off | at most 0.5 | uA | 0.02334 | 0.01868 | 0.06041 | every analog block extracted, logic from its routed netlist |
+| model_temp | at most 1 | % | 0.02193 | 0.02201 | 0.0222 | model against every analog block extracted, logic from its routed netlist |
+| model_compliance | at most 0.5 | % | 0.006337 | 0.007667 | 0.004758 | model against every analog block extracted, logic from its routed netlist |
 
 offset_lo and offset_hi see the drawn source buses of the extracted array. On
 the schematic alone, before the array was drawn, they read about 1e-8 %, which
@@ -213,13 +210,18 @@ attempts and their figures.
 Every DC operating point is found by Newton iteration from the state that a
 10 us start-up transient reaches, because no fixed seed converges over the
 process corners and ngspice's own transient operating point can stop on a
-point where Kirchhoff's current law does not hold. The design notes give the
-cases.
+point where Kirchhoff's current law does not hold. The transient benches
+start from zero and ramp the supply up, so they solve no operating point at
+full supply. No DC point of the release run or of the crossings fell back to
+ngspice's transient operating point. The design notes give the cases.
 
 The crossings of the operating ranges (slow and cold at the high supply, fast
 and hot at the low supply, the passives against the transistors and the
-skewed process corners) are run outside CI by `make crossings`. Their results
-are in doc/crossings.rst.
+skewed process corners) are run outside CI by `make crossings`, with every
+analog block extracted. All 98 of their rows were met on commit d8841cd, and
+their results are in doc/crossings.rst. The line transient (a supply edge of
+0.36 V/us between 1.62 and 1.98 V) and the glitch of a PD assertion are
+recorded at the three corners by `make transients`, in doc/transients.rst.
 
 ## Running it
 
@@ -237,8 +239,9 @@ signoff/pending.
 | `make sim` | rebuilds the generated netlists and the layout and runs the whole-circuit function bench at the typical corner |
 | `make sim CORNER=ss_cold` | the function bench at another corner |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make layout` | draws build/gds/mirror_array.gds |
-| `make picture` | renders doc/mirror_array.png from the GDS |
+| `make layout` | draws every block's GDS into build/gds/ |
+| `make picture` | renders doc/mirror_array.png, doc/trim_dac.png and doc/vi_stage.png from the GDS |
+| `make transients RUN='...'` | runs the line-transient and PD-glitch bench at the three corners and writes doc/transients.rst, outside CI |
 | `make plots` | draws the datasheet plots in doc/ from the last `signoff run` |
 | `make model-records RUN='...'` | runs the model over every corner, temperature and trim code with the parameters of the last `signoff run`, and writes doc/model_records.rst and doc/model_drift.png, outside CI |
 | `make crossings` | runs the shortest bench of each block at the crossings of crossings/crossings.toml, outside CI |
@@ -248,16 +251,17 @@ signoff/pending.
 | `make gmid` | rebuilds the gm/ID tables in build/gmid from ngspice sweeps |
 
 Both `make sim` and `make test` work on a fresh clone with nothing run before
-them. CI runs `.ci/run`, which installs requirements.txt, rebuilds the
-generated netlists, checks that they equal the committed ones, draws the
-layout and runs `make test`.
+them. CI runs `.ci/run`, which installs requirements.txt, runs the control
+logic's flow and rebuilds the generated netlists from it, checks that they
+equal the committed ones (so CI fails when the simulated logic differs from
+the routed logic), draws every block and runs `make test`.
 
 ## Design files
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit per block, hand-written except for the parts that scripts type out: mirror_array.spice by scripts/mirror_netlist.py, trim_dac.spice and the pass units of vi_stage.spice by scripts/unit_stacks.py, and bias_ctrl.spice by scripts/ctrl_netlist.py from the synthesised RTL |
-| layout/ | the placement table, the gdstk script of the mirror array and the picture script |
+| ip/ | one SPICE subcircuit per block, hand-written except for the parts that scripts type out: mirror_array.spice by scripts/mirror_netlist.py, trim_dac.spice and the unit-stack groups between markers in the other blocks by scripts/unit_stacks.py, and bias_ctrl.spice by scripts/ctrl_netlist.py from the routed netlist of the flow |
+| layout/ | one gdstk script per block, the shared drawing helpers (draw.py), the mirror array's placement table and the picture script |
 | rtl/ | the control logic in SystemVerilog |
 | model/ | the Verilog-A model |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of the control logic |
@@ -266,6 +270,7 @@ layout and runs `make test`.
 | gmid/ | the sweeps and the look-up that size every device |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, which CI does not run |
+| transients/ | the configuration of the line-transient and PD-glitch records, which CI does not run |
 | doc/ | the datasheet and its plots, the design review table, the design notes and the crossings |
 | tests/ | pytest cases, their input files and the planted faults |
 
