@@ -128,7 +128,16 @@ and KLayout, LVS in netgen, extraction with the capacitance of the wiring
 simulated) and one row on the block alone. The whole-circuit configuration
 simulates every block from its extracted layout.
 
-BLOCK_TABLE
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| array_offset_lo | at most 0.2 | % | 0.00222 | – | – | extracted layout |
+| array_offset_hi | at most 0.2 | % | 2.858e-05 | – | – | extracted layout |
+| dac_weights | at most 0.36 | % | 0.002654 | 0.004011 | 0.006073 | extracted layout |
+| rset_current | at most 2 | % | 0.3589 | – | – | extracted layout |
+| ota_offset | -2 to 2 | mV | 0.02683 | – | – | extracted layout |
+| cascode_levels | at most 5 | mV | 0.5031 | – | – | extracted layout |
+| range_vcns_on | 10 to 20 | mV | 14.99 | – | – | extracted layout |
+| range_vcns_off | at most 1 | mV | 4.541e-05 | – | – | extracted layout |
 
 ## Results
 
@@ -145,7 +154,7 @@ of the control logic.
 
 The tables were typed out by scripts/results_table.py from `signoff run
 signoff/bias_distributor.toml --release` on commit 1997a9f and from
-`signoff run` of each block's own configuration on commit BLOCK_COMMIT, whose
+`signoff run` of each block's own configuration on commit 2341fa5, whose
 blocks are the same. The release run ended with `SIGNOFF PASS
 bias_distributor: 3 passed; not applicable: logic, liberty, arcs, reference,
 rebuilt, goals`, and took 82.8 CPU-minutes (user and system time) and
