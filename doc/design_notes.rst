@@ -527,3 +527,23 @@ path. Magic extracts R_SET's segments as the kit's fixed-width
 res_high_po_2p85 and the nulling resistor as res_high_po_1p41. The V-to-I
 stage's own row reads the same I_R from them as from the schematic's
 res_high_po at w 2.85 (9.9641 uA at tt).
+
+Trim DAC alone at the corners
+-----------------------------
+
+The first testbench of the drawn DAC held VGP and VCP at their tt values at
+every corner, so the DAC ran at 73 uA at ff_hot and 0.5 uA at ss_cold, and
+the weight row read 21.1 % at ff_hot. Each corner of the DAC's configuration
+now gives VGP and VCP at the values that the whole circuit settles to there
+at code 16. They were read from a scratch deck that is not committed; the
+testbench's I(16) of 9.97, 10.93 and 9.16 uA at tt, ss_cold and ff_hot agrees
+within 0.5 % with the 10 uA output of the release run of commit 1997a9f
+(9.97, 10.88 and 9.15 uA), which shows the bias is the circuit's own.
+
+A single 10/10 diode as the load then still missed the row at ss_cold, with
+4.3 % at code 31. It sits about 75 mV above the mirror gate VGN of the whole
+circuit, and at ss_cold the steering switches of the upper bits lose their
+headroom once IREF rises above about 0.85 V. The load is now the mirror's
+reference unit, two 10/10 halves, which sits within 2 mV of VGN at every
+corner, and the row reads 0.006 % at worst. The headroom of the switches at
+ss_cold is a limit of the DAC to keep in mind if the mirror gate ever rises.
