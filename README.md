@@ -158,7 +158,12 @@ signoff/bias_distributor.toml --release` on commit 1997a9f and from
 blocks are the same. The release run ended with `SIGNOFF PASS
 bias_distributor: 3 passed; not applicable: logic, liberty, arcs, reference,
 rebuilt, goals`, and took 82.8 CPU-minutes (user and system time) and
-27 minutes 16 seconds with five cores. CI_TIME Each cell is the worst figure
+27 minutes 16 seconds with five cores. The whole of .ci/run on commit
+288e5e0 (clean clone beside a copy of the shared documents, empty HOME,
+CI=true) passed in 19 minutes 16 seconds on 8 cores, with two other jobs
+running on the machine, and took 83 CPU-minutes. That is under the 30 minutes
+that CI aims at on 8 cores, but over the plan's budget of 60 CPU-minutes, so
+a 2-core machine needs about 45 minutes; signoff/pending lists it. Each cell is the worst figure
 at that corner, and a dash marks a row that the specification holds at fewer
 corners.
 
