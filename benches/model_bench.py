@@ -1,7 +1,9 @@
 """Verilog-A model against the transistors"""
 
+import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +34,16 @@ V_LOW = 0.55
 HEADROOM = 0.2
 TEMPS = (-40.0, 27.0, 125.0)
 
+# pins: VREF step of the V-to-I runs, knee sweep of the array, compared points
+VREF_STEP = 0.05
+KNEE_START, KNEE_GRID = 0.1, 0.01
+V_HELD = 0.3
+VREF_ENDS = (1.1, 1.3)
+
+# Sweep the array by a slow ramp, because every dc point of it falls back to gmin stepping
+# (about 13 s each). The outputs' charge current is near 0.1 pA, 1e-5 of the output.
+KNEE_STEP_TIME, KNEE_RAMP = "5u", "2050u"
+
 # Read I_R from a copy of the R_SET string driven from VR, because the loop's own resistor has
 # no ammeter. The copy is typed from the schematic of vi_stage, because an extracted cell renumbers
 # its devices. The drawn string is held to the schematic's current by the configuration of vi_stage.
@@ -47,6 +59,9 @@ HALF = "sky130_fd_pr__nfet_01v8 w=10 l=10 ad=3 as=3 pd=20.6 ps=20.6"
 FIELD = re.compile(rf"(\w+)=({NUMBER})")
 PRINTED = re.compile(rf"(\S+) = ({NUMBER})")
 SEEDED = re.compile(r"\.nodeset v\(xdut\.([\w.]+)\)=")
+
+# one whole-circuit point; vout None means the ADC loads
+Case = namedtuple("Case", "temp range_bit code vout vref pd", defaults=(VREF, 0))
 
 HEAD = """\
 * Bias distributor model bench, {title}
@@ -82,7 +97,8 @@ WHOLE = """\
 VDD vdd 0 {vdd}
 VREFS vrefs 0 1.2
 RREF vrefs vref 10k
-RPD pd 0 1k
+VPD pds 0 0
+RPD pds pd 1k
 VRANGE ranges 0 0
 RRANGE ranges range 1k
 {trim_pins}
@@ -97,6 +113,20 @@ LOADS = """\
 FORCED = """\
 * outputs held by sources
 """ + "".join(f"VM{output} out{output} 0 {V_MID}\n" for output in range(OUTPUT_COUNT))
+
+# every output held by one swept source through its own ammeter
+SWEPT = f"""\
+VFORCE force 0 pwl(0 {V_MID} 50u {V_MID} {KNEE_RAMP} {KNEE_START})
+""" + "".join(f"VM{output} force out{output} 0\n" for output in range(OUTPUT_COUNT))
+
+# control logic alone, its outputs open
+LOGIC = """\
+VDD vdd 0 {vdd}
+VPD pd 0 0
+VRANGE range 0 0
+""" + "".join(f"VT{bit} t{bit} 0 0\n" for bit in range(TRIM_BITS)) + """\
+XCTRL vdd 0 pd range t0 t1 t2 t3 t4 en enb rng rngb b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 bias_ctrl
+"""
 
 
 class BenchError(Exception):
@@ -208,9 +238,14 @@ def parse(text, count, log):
     return found
 
 
-def check_vr(fields, where):
-    if abs(fields["vr"] - VREF) > LIVE_WINDOW:
+def check_vr(fields, where, vref=VREF):
+    if abs(fields["vr"] - vref) > LIVE_WINDOW:
         raise BenchError(f"{where}: VR is {fields['vr']:.4f} V, off the live state")
+
+
+def check_dc(fields, where):
+    if fields["transient"]:
+        raise BenchError(f"{where} fell back to a transient op")
 
 
 # Block runs
@@ -288,28 +323,214 @@ def array(vdd, temp, reference):
     return at(0, V_MID) / reference, at(1, V_MID) / at(0, V_MID), r_out
 
 
+def reference_slope(vdd, temp):
+    """R_SET, the diode's V_GS referred to VREF and its small-signal resistance, from VREF steps."""
+    body = VI_STAGE.format(vdd=vdd, rset=rset_string()) + live_seed("", VI_ABSENT)
+    body += ".save v(vr) v(rset_rd) i(vmset)\n"
+    steps = (-VREF_STEP, 0.0, VREF_STEP)
+    points = [
+        "\n".join([f"option temp = {temp:g}", f"alter vrefs dc = {VREF + step:g}", "op",
+                   echo("point_vref", [("vref", f"{VREF + step:g}"), ("vr", "v(vr)"), ("rd", "v(rset_rd)"),
+                                       ("ir", "i(vmset)")]),
+                   "destroy all"])
+        for step in steps
+    ]
+    found = run_deck("model_vref", "V-to-I stage over VREF", body, points, vdd)
+    for _, fields in found:
+        check_vr(fields, f"V-to-I stage at VREF {fields['vref']:g} V", fields["vref"])
+        check_dc(fields, f"V-to-I stage at VREF {fields['vref']:g} V")
+    low, nominal, high = (fields for _, fields in found)
+
+    r_set = (nominal["vr"] - nominal["rd"]) / nominal["ir"]
+    r_diode = (high["rd"] - low["rd"]) / (high["ir"] - low["ir"])
+    # Refer V_GS to VREF, so that the OTA's offset is inside it and the model's I_R at VREF is the run's.
+    v_gs = VREF - nominal["ir"] * r_set
+    return r_set, v_gs, r_diode
+
+
+def supply(vdd, temp):
+    """Supply current of every block in each range and in power-down, analog blocks and logic apart."""
+    bits = "".join(f"VB{bit} b{bit} 0 0\nVBB{bit} bb{bit} 0 {vdd}\n" for bit in range(TRIM_BITS))
+    body = VI_STAGE.format(vdd=vdd, rset=rset_string()) + bits
+    body += "XDAC vdd 0 vgp vcp iref b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 enb trim_dac\n"
+    body += f"VMD iref vgn 0\nXMD vgn vgn 0 0 {HALF}\n"
+    body += f"VRNG rng 0 0\nVRNGB rngb 0 {vdd}\n"
+    body += "XRS vdd 0 vgp vcp vcns rng rngb range_switch\n"
+    body += live_seed("") + ".save v(vr) i(vdd)\n"
+
+    # range 0, range 1, then power-down with every control in its safe state
+    states = ((0, MID_CODE, 0), (1, MID_CODE, 0), (0, 0, 1))
+    analog = []
+    for range_bit, code, off in states:
+        lines = [f"option temp = {temp:g}",
+                 f"alter ven dc = {level(not off)}", f"alter venb dc = {level(off)}",
+                 f"alter vrng dc = {level(range_bit)}", f"alter vrngb dc = {level(not range_bit)}"]
+        for bit in range(TRIM_BITS):
+            lines += [f"alter vb{bit} dc = {level(code >> bit & 1)}",
+                      f"alter vbb{bit} dc = {level(not code >> bit & 1)}"]
+        lines += ["op", echo("point_supply", [("range", str(range_bit)), ("pd", str(off)), ("vr", "v(vr)"),
+                                              ("idd", "i(vdd)")]),
+                  "destroy all"]
+        analog.append("\n".join(lines))
+    logic = []
+    for range_bit, code, off in states:
+        lines = [f"option temp = {temp:g}", f"alter vpd dc = {level(off)}", f"alter vrange dc = {level(range_bit)}"]
+        lines += [f"alter vt{bit} dc = {level(code >> bit & 1)}" for bit in range(TRIM_BITS)]
+        lines += ["op", echo("point_logic", [("range", str(range_bit)), ("pd", str(off)), ("idd", "i(vdd)")]),
+                  "destroy all"]
+        logic.append("\n".join(lines))
+
+    found = run_deck("model_supply", "analog blocks on their enables", body, analog, vdd)
+    found_logic = run_deck("model_logic", "control logic alone", LOGIC.format(vdd=vdd) + ".save i(vdd)\n",
+                           logic, vdd)
+    current = []
+    for (_, fields), (_, logic_fields) in zip(found, found_logic):
+        where = f"supply run in range {fields['range']:g}" + (" in power-down" if fields["pd"] else "")
+        check_dc(fields, where)
+        check_dc(logic_fields, "logic " + where)
+        if not fields["pd"]:
+            check_vr(fields, where)
+        current.append(-fields["idd"] - logic_fields["idd"])
+        print(f"{where}: analog {-fields['idd']:.6e} A, logic {-logic_fields['idd']:.6e} A")
+    return current
+
+
+def knee_sweep(vdd, temp, reference):
+    """Mean output current of the array at V_MID and from KNEE_START to V_LOW, in each range."""
+    body = VI_STAGE.format(vdd=vdd, rset=rset_string())
+    body += f"VRNG rng 0 0\nVRNGB rngb 0 {vdd}\n"
+    body += "XRS vdd 0 vgp vcp vcns rng rngb range_switch\n"
+    body += f"IREF vdd iref {reference:.9e}\n"
+    body += "XMA 0 iref vcn vcns out0 out1 out2 out3 mirror_array\n"
+    body += SWEPT + live_seed("", ("vgn",))
+    body += ".save v(force) v(vr) " + " ".join(f"i(vm{output})" for output in range(OUTPUT_COUNT)) + "\n"
+    folder = Path(environment("SIGNOFF_DIR"))
+    points = []
+    for range_bit in (0, 1):
+        table = folder / f"model_knee_{range_bit}.txt"
+        if table.exists():
+            table.unlink()
+        points.append("\n".join([
+            f"option temp = {temp:g}",
+            f"alter vrng dc = {vdd if range_bit else 0}",
+            f"alter vrngb dc = {0 if range_bit else vdd}",
+            f"tran {KNEE_STEP_TIME} {KNEE_RAMP}",
+            f'echo "point_knee range={range_bit}"',
+            f"wrdata {table.name} v(force) v(vr) " + " ".join(f"i(vm{output})" for output in range(OUTPUT_COUNT)),
+            "destroy all",
+        ]))
+    # Write the time once, as the first column
+    points[0] = "set wr_singlescale\n" + points[0]
+    run_deck("model_knee", "mirror array below its knee", body, points, vdd)
+
+    sweeps = {}
+    for range_bit in (0, 1):
+        table = folder / f"model_knee_{range_bit}.txt"
+        if not table.is_file():
+            raise BenchError(f"{table} was not written")
+        rows = []
+        for line in table.read_text(encoding="utf-8").splitlines():
+            words = line.split()
+            if not words:
+                continue
+            try:
+                _, vout, vr, *currents = (float(word) for word in words)
+            except ValueError as error:
+                raise BenchError(f"{table}: cannot read {line.strip()!r}") from error
+            if len(currents) != OUTPUT_COUNT:
+                raise BenchError(f"{table}: {line.strip()!r} has {len(currents)} currents")
+            check_vr({"vr": vr}, f"knee sweep in range {range_bit} at {vout:g} V")
+            rows.append((vout, sum(currents) / OUTPUT_COUNT))
+        if not rows or abs(rows[0][0] - V_MID) > 1e-9 or min(vout for vout, _ in rows) > KNEE_START + 1e-9:
+            raise BenchError(f"{table}: the ramp does not run from {V_MID:g} to {KNEE_START:g} V")
+
+        # Read the ramp at a fixed grid, with the operating point at V_MID on top
+        ramp = sorted(rows[1:])
+        grid = [KNEE_START + KNEE_GRID * index for index in range(int(round((V_LOW - KNEE_START) / KNEE_GRID)) + 1)]
+        sweeps[range_bit] = [(vout, interpolate(ramp, vout)) for vout in grid] + [rows[0]]
+    return sweeps
+
+
+def interpolate(rows, x):
+    """Linear interpolation in sorted (x, y) rows."""
+    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise BenchError(f"{x:g} V lies outside the ramp")
+
+
+def fold(x, order):
+    """The model's fold-back: a smooth min of 1 and x with an exponential tail."""
+    if x <= 1e-3:
+        return x
+    return math.tanh(x ** order) ** (1 / order)
+
+
+def fit_knee(sweeps, r_out):
+    """Fit v_knee of each range and one knee_order to the sweeps up to V_LOW, in relative error."""
+    shapes = {}
+    for range_bit, rows in sweeps.items():
+        top = dict((round(vout, 6), current) for vout, current in rows).get(round(V_MID, 6))
+        if top is None:
+            raise BenchError(f"knee sweep in range {range_bit} lacks {V_MID:g} V")
+        shapes[range_bit] = [(vout, current, top + (vout - V_MID) / r_out[range_bit])
+                             for vout, current in rows if vout <= V_LOW + 1e-9]
+
+    def error(range_bit, knee, order):
+        return sum((line * fold(vout / knee, order) / current - 1) ** 2
+                   for vout, current, line in shapes[range_bit])
+
+    def best_knee(range_bit, order, low, high, step):
+        candidates = [low + step * index for index in range(int(round((high - low) / step)) + 1)]
+        return min(candidates, key=lambda knee: error(range_bit, knee, order))
+
+    # Search coarse, then fine around the best order and knees
+    best = None
+    for order in [1 + 0.25 * index for index in range(29)]:
+        knees = {range_bit: best_knee(range_bit, order, 0.02, 0.8, 0.01) for range_bit in shapes}
+        total = sum(error(range_bit, knees[range_bit], order) for range_bit in shapes)
+        if best is None or total < best[0]:
+            best = (total, order, knees)
+    _, coarse_order, coarse_knees = best
+    for order in [max(1.0, coarse_order - 0.25) + 0.01 * index for index in range(51)]:
+        knees = {range_bit: best_knee(range_bit, order, max(0.005, coarse_knees[range_bit] - 0.01),
+                                      coarse_knees[range_bit] + 0.01, 0.0002)
+                 for range_bit in shapes}
+        total = sum(error(range_bit, knees[range_bit], order) for range_bit in shapes)
+        if total < best[0]:
+            best = (total, order, knees)
+    _, order, knees = best
+
+    for range_bit in shapes:
+        worst = max(abs(line * fold(vout / knees[range_bit], order) / current - 1)
+                    for vout, current, line in shapes[range_bit])
+        print(f"knee fit in range {range_bit}: v_knee {knees[range_bit]:.4f} V, order {order:.2f}, "
+              f"worst {100 * worst:.2f} % from {KNEE_START:g} to {V_LOW:g} V")
+    return knees, order
+
+
 # Whole circuit and model
 
 def whole_points(points, vdd, model, tag):
-    """Solve (temp, range, code, vout) points, with loads when vout is None.
+    """Solve Case points and return each one's output currents and the block's own supply current.
 
-    On the transistors each (temp, range, vout) is seeded by a start-up when it first comes, and a
-    point that still falls back to ngspice's transient op is solved again from a start-up at its own
-    state; one that falls back even then fails the bench, because a transient-op point can be
-    accepted with KCL broken.
+    On the transistors each (temp, range, vout, vref, pd) is seeded by a start-up when it first
+    comes, and a point that still falls back to ngspice's transient op is solved again from a
+    start-up at its own state; one that falls back even then fails the bench, because a
+    transient-op point can be accepted with KCL broken.
     """
-    currents = whole_run(points, vdd, model, tag, every=False)
+    solved = whole_run(points, vdd, model, tag, every=False)
     if model:
-        return [measured for measured, _ in currents]
-    retry = [index for index, (_, transient) in enumerate(currents) if transient]
+        return [result for result, _ in solved]
+    retry = [index for index, (_, transient) in enumerate(solved) if transient]
     if retry:
         print(f"note: {len(retry)} points of {tag} fell back to a transient op; solving them from their own start-up")
         again = whole_run([points[index] for index in retry], vdd, model, f"{tag}_retry", every=True)
-        for index, solved in zip(retry, again):
-            if solved[1]:
+        for index, result in zip(retry, again):
+            if result[1]:
                 raise BenchError(f"{tag} at {points[index][:3]} falls back to a transient op from its own start-up")
-            currents[index] = solved
-    return [measured for measured, _ in currents]
+            solved[index] = result
+    return [result for result, _ in solved]
 
 
 def whole_run(points, vdd, model, tag, every):
@@ -318,30 +539,33 @@ def whole_run(points, vdd, model, tag, every):
         dut = f"NDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor_model\n{model}"
     else:
         dut = f'.include "{TOP}"\nXDUT vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 bias_distributor'
-    loaded = points[0][3] is None
-    if any((point[3] is None) != loaded for point in points):
+    loaded = points[0].vout is None
+    if any((point.vout is None) != loaded for point in points):
         raise BenchError("a run mixes loaded and forced outputs")
     body = WHOLE.format(vdd=vdd, trim_pins=trim_pins, dut=dut)
     body += LOADS.format(load=LOAD) if loaded else FORCED
     if not model:
         body += f'.include "{LIVE}"\n'
-    saved = [f"i(vm{output})" for output in range(OUTPUT_COUNT)] + ([] if model else ["v(xdut.vr)"])
+    saved = [f"i(vm{output})" for output in range(OUTPUT_COUNT)] + ["i(vdd)"] + ([] if model else ["v(xdut.vr)"])
     body += ".save " + " ".join(saved) + "\n"
     if not model:
         body += ".save " + " ".join(seed_vectors()) + "\n"
 
     blocks, seeded = [], set()
-    for temp, range_bit, code, vout in points:
-        lines = [f"option temp = {temp:g}", f"alter vrange dc = {level(range_bit)}"]
-        lines += [f"alter vt{bit} dc = {level(code >> bit & 1)}" for bit in range(TRIM_BITS)]
-        if vout is not None:
-            lines += [f"alter vm{output} dc = {vout:g}" for output in range(OUTPUT_COUNT)]
+    for point in points:
+        lines = [f"option temp = {point.temp:g}", f"alter vrange dc = {level(point.range_bit)}"]
+        lines += [f"alter vt{bit} dc = {level(point.code >> bit & 1)}" for bit in range(TRIM_BITS)]
+        lines += [f"alter vrefs dc = {point.vref:g}", f"alter vpd dc = {level(point.pd)}"]
+        if point.vout is not None:
+            lines += [f"alter vm{output} dc = {point.vout:g}" for output in range(OUTPUT_COUNT)]
         state = lines
-        if not model and (every or (temp, range_bit, vout) not in seeded):
-            seeded.add((temp, range_bit, vout))
+        start = (point.temp, point.range_bit, point.vout, point.vref, point.pd)
+        if not model and (every or start not in seeded):
+            seeded.add(start)
             lines = state + [settle_block()] + state
-        fields = [("temp", f"{temp:g}"), ("range", str(range_bit)), ("code", str(code))]
+        fields = [("temp", f"{point.temp:g}"), ("range", str(point.range_bit)), ("code", str(point.code))]
         fields += [(f"i{output}", f"i(vm{output})") for output in range(OUTPUT_COUNT)]
+        fields.append(("idd", "i(vdd)"))
         if not model:
             fields.append(("vr", "v(xdut.vr)"))
         lines += ["op", echo("point_whole", fields), "destroy all"]
@@ -350,30 +574,34 @@ def whole_run(points, vdd, model, tag, every):
     kind = "model" if model else "transistors"
     name = f"model_{kind}_{tag}"
     found = run_deck(name, f"whole circuit, {kind}", body, blocks, vdd)
-    currents = []
+    solved = []
     for point, (_, fields) in zip(points, found):
-        if (fields["temp"], fields["range"], fields["code"]) != (point[0], point[1], point[2]):
+        if (fields["temp"], fields["range"], fields["code"]) != tuple(point[:3]):
             raise BenchError(f"{name}: point {point} printed out of order")
-        if not model:
-            check_vr(fields, f"{name} at {point}")
+        if not model and not point.pd:
+            check_vr(fields, f"{name} at {point}", point.vref)
         sign = 1 if loaded else -1
         measured = [sign * fields[f"i{output}"] for output in range(OUTPUT_COUNT)]
-        currents.append((measured, bool(fields["transient"])))
-    return currents
+
+        # The loads draw from the same supply, so take them off
+        own = -fields["idd"] - (sum(measured) if loaded else 0.0)
+        solved.append(((measured, own), bool(fields["transient"])))
+    return solved
 
 
 def worst_error(points, vdd, model, tag):
+    """Worst output error of the model in %, its point, and both solutions."""
     transistors = whole_points(points, vdd, None, tag)
     modelled = whole_points(points, vdd, model, tag)
     worst, where = 0.0, None
-    for point, measured, predicted in zip(points, transistors, modelled):
+    for point, (measured, _), (predicted, _) in zip(points, transistors, modelled):
         for output in range(OUTPUT_COUNT):
             if measured[output] <= 0:
                 raise BenchError(f"output {output} sinks no current at {point}")
             error = 100 * abs(predicted[output] / measured[output] - 1)
             if error >= worst:
                 worst, where = error, (point, output)
-    return worst, where
+    return worst, where, transistors, modelled
 
 
 def quadratic(current, reference):
@@ -401,6 +629,9 @@ def figures():
     tc1, tc2 = quadratic(current, temp)
     ratio, reference = dac_ratio(vdd, temp)
     gain, range_ratio, r_out = array(vdd, temp, reference)
+    r_set, v_gs, r_diode = reference_slope(vdd, temp)
+    idd_lo, idd_hi, idd_pd = supply(vdd, temp)
+    knees, knee_order = fit_knee(knee_sweep(vdd, temp, reference), r_out)
     parameters = {
         "i16_27": current[temp] * ratio * gain,
         "tnom_c": temp,
@@ -412,6 +643,16 @@ def figures():
         "r_out_lo": r_out[0],
         "r_out_hi": r_out[1],
         "v_out_mid": V_MID,
+        "vref_nom": VREF,
+        "r_set": r_set,
+        "v_gs": v_gs,
+        "r_diode": r_diode,
+        "idd_lo": idd_lo,
+        "idd_hi": idd_hi,
+        "idd_pd": idd_pd,
+        "v_knee_lo": knees[0],
+        "v_knee_hi": knees[1],
+        "knee_order": knee_order,
     }
     print(f"I_R {current[temp]:.6e} A, DAC ratio at code {MID_CODE} {ratio:.6f}, unit gain {gain:.6f}")
     for key, value in parameters.items():
@@ -421,17 +662,42 @@ def figures():
     )
 
     # Compare every code in both ranges
-    codes = [(temp, range_bit, code, None) for range_bit in (0, 1) for code in range(TOP_CODE + 1)]
-    error, where = worst_error(codes, vdd, model, "codes")
+    codes = [Case(temp, range_bit, code, None) for range_bit in (0, 1) for code in range(TOP_CODE + 1)]
+    error, where, measured, modelled = worst_error(codes, vdd, model, "codes")
     print(f"worst code point {where[0][:3]}, output {where[1]}")
 
+    # Compare the supply current at code 16 of the same run
+    idd = {}
+    for point, (_, own), (_, predicted) in zip(codes, measured, modelled):
+        if point.code == MID_CODE:
+            idd[point.range_bit] = (own, predicted)
+    error_supply = max(100 * abs(predicted / own - 1) for own, predicted in idd.values())
+    for range_bit, (own, predicted) in sorted(idd.items()):
+        print(f"supply in range {range_bit}: transistors {own:.6e} A, model {predicted:.6e} A")
+
     # Compare at the temperature ends and the compliance window at code 16
-    ends = [(end, range_bit, MID_CODE, None) for end in (TEMPS[0], TEMPS[2]) for range_bit in (0, 1)]
-    error_temp, where_temp = worst_error(ends, vdd, model, "ends")
+    ends = [Case(end, range_bit, MID_CODE, None) for end in (TEMPS[0], TEMPS[2]) for range_bit in (0, 1)]
+    error_temp, where_temp, _, _ = worst_error(ends, vdd, model, "ends")
     print(f"worst temperature point {where_temp[0][:3]}, output {where_temp[1]}")
-    window = [(temp, range_bit, MID_CODE, vout) for vout in (V_LOW, vdd - HEADROOM) for range_bit in (0, 1)]
-    error_window, where_window = worst_error(window, vdd, model, "window")
-    print(f"worst compliance point {where_window[0]}, output {where_window[1]}")
+    window = [Case(temp, range_bit, MID_CODE, vout) for vout in (V_LOW, vdd - HEADROOM) for range_bit in (0, 1)]
+    error_window, where_window, _, _ = worst_error(window, vdd, model, "window")
+    print(f"worst compliance point {where_window[0][:4]}, output {where_window[1]}")
+
+    # Compare below the knee and at the ends of VREF, code 16
+    held = [Case(temp, range_bit, MID_CODE, V_HELD) for range_bit in (0, 1)]
+    error_held, where_held, _, _ = worst_error(held, vdd, model, "held")
+    print(f"worst held point {where_held[0][:4]}, output {where_held[1]}")
+    swung = [Case(temp, range_bit, MID_CODE, None, vref) for vref in VREF_ENDS for range_bit in (0, 1)]
+    error_vref, where_vref, _, _ = worst_error(swung, vdd, model, "vref")
+    print(f"worst VREF point {where_vref[0][:3]} at {where_vref[0].vref:g} V, output {where_vref[1]}")
+
+    # Compare the supply current in power-down
+    off = [Case(temp, range_bit, MID_CODE, None, pd=1) for range_bit in (0, 1)]
+    off_measured = whole_points(off, vdd, None, "off")
+    off_modelled = whole_points(off, vdd, model, "off")
+    error_off = max(abs(predicted - own) for (_, own), (_, predicted) in zip(off_measured, off_modelled))
+    for point, (_, own), (_, predicted) in zip(off, off_measured, off_modelled):
+        print(f"power-down supply with RANGE {point.range_bit}: transistors {own:.6e} A, model {predicted:.6e} A")
 
     return {
         "error_pct": error,
@@ -440,6 +706,13 @@ def figures():
         "dac_ratio": ratio,
         "unit_gain": gain,
         "range_ratio": range_ratio,
+        "supply_error_pct": error_supply,
+        "pd_supply_error_pa": 1e12 * error_off,
+        "held_error_pct": error_held,
+        "vref_error_pct": error_vref,
+        "idd_lo_ua": 1e6 * idd[0][0],
+        "idd_hi_ua": 1e6 * idd[1][0],
+        "idd_pd_na": 1e9 * max(own for _, own in off_measured),
     }
 
 
