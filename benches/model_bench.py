@@ -34,14 +34,14 @@ V_LOW = 0.55
 HEADROOM = 0.2
 TEMPS = (-40.0, 27.0, 125.0)
 
-# pins: VREF step of the V-to-I runs, knee sweep of the array, compared points
+# VREF step, knee grid and compared points of the pin terms
 VREF_STEP = 0.05
 KNEE_START, KNEE_GRID = 0.1, 0.01
 V_HELD = 0.3
 VREF_ENDS = (1.1, 1.3)
 
 # Sweep the array by a slow ramp, because every dc point of it falls back to gmin stepping
-# (about 13 s each). The outputs' charge current is near 0.1 pA, 1e-5 of the output.
+# (about 13 s each). At tt the ramp reads within 0.01 % of dc points.
 KNEE_STEP_TIME, KNEE_RAMP = "5u", "2050u"
 
 # Read I_R from a copy of the R_SET string driven from VR, because the loop's own resistor has
