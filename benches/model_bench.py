@@ -459,6 +459,23 @@ def interpolate(rows, x):
     raise BenchError(f"{x:g} V lies outside the ramp")
 
 
+def minimum(function, low, high, tolerance=1e-6):
+    """Golden-section search for the minimum of a function with one valley in [low, high]."""
+    ratio = (math.sqrt(5) - 1) / 2
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    left_value, right_value = function(left), function(right)
+    while high - low > tolerance:
+        if left_value < right_value:
+            high, right, right_value = right, left, left_value
+            left = high - ratio * (high - low)
+            left_value = function(left)
+        else:
+            low, left, left_value = left, right, right_value
+            right = low + ratio * (high - low)
+            right_value = function(right)
+    return (low + high) / 2
+
+
 def fold(x, order):
     """The model's fold-back: a smooth min of 1 and x with an exponential tail."""
     if x <= 1e-3:
@@ -480,26 +497,15 @@ def fit_knee(sweeps, r_out):
         return sum((line * fold(vout / knee, order) / current - 1) ** 2
                    for vout, current, line in shapes[range_bit])
 
-    def best_knee(range_bit, order, low, high, step):
-        candidates = [low + step * index for index in range(int(round((high - low) / step)) + 1)]
-        return min(candidates, key=lambda knee: error(range_bit, knee, order))
+    def best_knees(order):
+        knees = {range_bit: minimum(lambda knee: error(range_bit, knee, order), 0.02, 0.8) for range_bit in shapes}
+        return sum(error(range_bit, knees[range_bit], order) for range_bit in shapes), knees
 
-    # Search coarse, then fine around the best order and knees
-    best = None
-    for order in [1 + 0.25 * index for index in range(29)]:
-        knees = {range_bit: best_knee(range_bit, order, 0.02, 0.8, 0.01) for range_bit in shapes}
-        total = sum(error(range_bit, knees[range_bit], order) for range_bit in shapes)
-        if best is None or total < best[0]:
-            best = (total, order, knees)
-    _, coarse_order, coarse_knees = best
-    for order in [max(1.0, coarse_order - 0.25) + 0.01 * index for index in range(51)]:
-        knees = {range_bit: best_knee(range_bit, order, max(0.005, coarse_knees[range_bit] - 0.01),
-                                      coarse_knees[range_bit] + 0.01, 0.0002)
-                 for range_bit in shapes}
-        total = sum(error(range_bit, knees[range_bit], order) for range_bit in shapes)
-        if total < best[0]:
-            best = (total, order, knees)
-    _, order, knees = best
+    # Scan the order, then narrow it down around the best step
+    orders = [1 + 0.05 * index for index in range(141)]
+    coarse = min(orders, key=lambda order: best_knees(order)[0])
+    order = minimum(lambda order: best_knees(order)[0], max(1.0, coarse - 0.05), coarse + 0.05)
+    knees = best_knees(order)[1]
 
     for range_bit in shapes:
         worst = max(abs(line * fold(vout / knees[range_bit], order) / current - 1)
