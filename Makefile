@@ -81,6 +81,11 @@ build/model/bias_distributor.osdi: model/bias_distributor.va
 # Every simulation loads the compiled model through the configuration's [spice] osdi.
 sim signoff crossings: model
 
+# Example deck of the model in a user's circuit, run from the project's root
+.PHONY: example
+example: model
+	ngspice -b doc/example_model.sp
+
 # Tests and sign-off
 test: pytest signoff pending
 

@@ -436,38 +436,177 @@ Using the model
 ---------------
 
 model/bias_distributor.va is a Verilog-A model of the block with the same
-pins. Each output sinks
+pins. `make model` compiles it with OpenVAF into
+build/model/bias_distributor.osdi. The trim word, RANGE and PD are read as
+logic levels against VDD/2. While PD is 0, each output sinks
 
-    I = I16 (1 + tc1 dT + tc2 dT^2) (53 + code) / 69 x (1 or 4) + (V_out - 0.9 V) / R_out
+    I = [I16 s (1 + tc1 dT + tc2 dT^2) (53 + code) / 69 x (1 or 4) + (V_out - 0.9 V) / R_out] f(V_out / v_knee)
 
-and nothing while PD is 1, with dT the temperature less tnom_c. The trim
-word, RANGE and PD are read as logic levels against VDD/2. `make model`
-compiles it with OpenVAF into build/model/bias_distributor.osdi. To use it in
-your own ngspice deck, load the compiled model and give it the parameters of
-your corner, for example those that the model bench took from the block runs
-at tt:
+and the block draws its own supply current
 
-.. code-block:: spice
+    I_VDD = (idd_lo or idd_hi) s (1 + tc1 dT + tc2 dT^2)
 
-   .control
-   pre_osdi build/model/bias_distributor.osdi
-   .endc
+from VDD, with dT the temperature less tnom_c. The supply current does not
+include the outputs, which your loads draw from their own supply. While PD
+is 1, the outputs sink nothing and the block draws idd_pd.
 
-   .model distributor bias_distributor i16_27=9.970e-6 tnom_c=27
-   + tc1=5.196e-5 tc2=-1.542e-6 range_ratio=3.9945
-   + r_out_lo=2.149e8 r_out_hi=4.799e7
-   NBIAS vdd 0 vref range pd t0 t1 t2 t3 t4 out0 out1 out2 out3 distributor
+The factor s follows VREF as the V-to-I stage does. The loop forces VREF
+across R_SET over its diode, so I_R = (VREF - V_GS) / R_SET, and the diode's
+V_GS rises with I_R through its small-signal resistance r_diode. Solved for
+I_R, this gives
 
-The parameters are taken from runs of the blocks alone, never from the
-compared points: I16 and its temperature terms from the V-to-I stage at
--40, 27 and 125 C, the code-16 ratio from the DAC into a diode sized like a
-mirror half, the unit gain and the range ratio from the extracted array fed
-with a reference current, and R_out from a compliance sweep of the array.
+    s = I_R / I_R0, with I_R = (VREF - v_gs + r_diode I_R0) / (r_set + r_diode) and I_R0 = (vref_nom - v_gs) / r_set
+
+so s is 1 at VREF = vref_nom. v_gs is the diode's V_GS referred to VREF, so
+it also holds the OTA's offset. The supply current scales with s as well,
+because most of it flows in copies of I_R.
+
+The fold-back f(x) = tanh(x^n)^(1/n), with n = knee_order, is a smooth
+minimum of 1 and x. Well above v_knee each output is the current source with
+its output resistance, and well below it the output is a conductance of
+I / v_knee, as the output mirror is once it leaves saturation. The model
+holds no events, so it serves DC, AC and transient analyses alike. Note that
+it has no start-up time and draws its currents at any VDD, so it does not
+show the start-up described above.
+
+The model bench takes every parameter from runs of the blocks alone at the
+same corner, never from a compared point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt value
+     - Block run
+   * - i16_27
+     - output at code 16, 10 uA range, 27 C, VREF of vref_nom, 0.9 V
+     - 9.970 uA
+     - V-to-I stage, DAC into a diode sized like a mirror half, array fed with
+       that current
+   * - tc1, tc2
+     - temperature terms of I_R
+     - 5.196e-5 /K, -1.542e-6 /K^2
+     - V-to-I stage at -40, 27 and 125 C
+   * - range_ratio
+     - 40 uA range over 10 uA range
+     - 3.9945
+     - array
+   * - r_out_lo, r_out_hi
+     - output resistance in each range
+     - 214.9 MOhm, 48.0 MOhm
+     - array with its outputs at 0.55 V and VDD - 0.2 V
+   * - vref_nom
+     - VREF of the block runs
+     - 1.2 V
+     -
+   * - r_set, v_gs
+     - R_SET and the diode's V_GS referred to VREF
+     - 43.28 kOhm, 0.7687 V
+     - V-to-I stage, from VR, I_R and the diode node
+   * - r_diode
+     - small-signal resistance of the diode
+     - 11.85 kOhm
+     - V-to-I stage at VREF of 1.15 and 1.25 V
+   * - idd_lo, idd_hi
+     - own supply current in each range
+     - 35.26 uA, 37.14 uA
+     - analog blocks on ideal enables, and the control logic alone
+   * - idd_pd
+     - own supply current in power-down
+     - 0.72 nA
+     - the same runs with every control in its safe state
+   * - v_knee_lo, v_knee_hi, knee_order
+     - compliance knee in each range and the sharpness of the fold
+     - 0.1181 V, 0.1182 V, 1.23
+     - array with its outputs ramped from 0.9 V down to 0.1 V
+
+The tt values are those of the model bench run at tt on commit 051f824
+(`signoff sim signoff/bias_distributor.toml model --corner tt`). The fold
+fits that ramp within 0.21 % from 0.1 V to 0.55 V. The knee sits far below
+the 0.55 V floor of the output window because the output mirror runs in
+weak inversion at 27 C, and at 0.3 V the array still sinks 99.6 % of its
+current at 0.9 V. The model's knee is that of 27 C and 1.8 V, so take the
+limits of the output window from the operating conditions, not from the
+model.
+
 Against the transistors, at 27 C and 1.8 V, the model agrees to 0.037 %
 over all 32 codes in both ranges (model_agreement in the table). At -40 and
 125 C it agrees to 0.024 % or better at code 16 (model_temp), and with every
 output held at 0.55 V or at VDD - 0.2 V to 0.008 % or better
-(model_compliance).
+(model_compliance). These three figures are those of the release run of
+commit 1997a9f. The pin terms are compared at tt, code 16, 27 C and 1.8 V in
+the run of commit 051f824:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Transistors, 10 uA range
+     - Transistors, 40 uA range
+     - Model error
+     - Row and limit
+   * - Own supply current, with ADC loads
+     - 35.26 uA
+     - 37.15 uA
+     - 0.0024 %
+     - model_supply, 5 %
+   * - Own supply current in power-down
+     - 0.72 nA
+     - 0.72 nA
+     - 0.67 pA
+     - model_pd_supply, 100 pA
+   * - Output with every output held at 0.3 V
+     - 9.933 uA
+     - 39.69 uA
+     - 0.035 %
+     - model_knee, 5 %
+   * - Output at VREF of 1.1 V, with ADC loads
+     - 8.175 uA
+     - 32.66 uA
+     - 0.24 %
+     - model_vref, 5 %
+   * - Output at VREF of 1.3 V, with ADC loads
+     - 11.80 uA
+     - 47.14 uA
+     - 0.16 %
+     - model_vref, 5 %
+
+The model error is the worst output of both ranges, except in power-down,
+where it is the difference of the supply currents. A step of 0.1 V on VREF
+moves every output by about 18 %, so hold VREF as closely as the output
+accuracy you need.
+
+Example deck
+~~~~~~~~~~~~
+
+doc/example_model.sp puts the compiled model into a small circuit of your
+own: a 1.8 V supply, the 1.2 V reference through 10 kOhm, the logic pins at
+code 16, and four ADC bias-mirror loads (diode-connected pfet_01v8_lvt of W/L
+40/1 from the kit's tt models, read through $PDK_ROOT). Run it from the
+project's root with `make example`, which compiles the model first. It
+prints the four output currents and the block's own supply current in three
+states:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Each output
+     - Own supply current
+   * - 40 uA range
+     - 39.83 uA
+     - 37.14 uA
+   * - 10 uA range
+     - 9.971 uA
+     - 35.26 uA
+   * - Power-down
+     - 0
+     - 0.72 nA
+
+The deck carries the tt parameters of the run of commit 051f824. For another
+process corner, copy the parameter lines that the model bench printed in
+that corner's run (command.log of the model bench).
 
 Model records
 -------------

@@ -256,6 +256,7 @@ signoff/pending.
 | `make crossings` | runs the shortest bench of each block at the crossings of crossings/crossings.toml, outside CI |
 | `make crossings-table` | types the results table of doc/crossings.rst from the last crossings run |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
+| `make example` | runs doc/example_model.sp, the model in a small user circuit with ADC loads, and prints its output and supply currents |
 | `make flow` | runs the stock OpenROAD flow on the control logic in build/flow |
 | `make gmid` | rebuilds the gm/ID tables in build/gmid from ngspice sweeps |
 
