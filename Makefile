@@ -41,6 +41,19 @@ build/gds/%.gds: layout/%.py layout/draw.py
 
 build/gds/mirror_array.gds: layout/placement.py
 
+# The macro places every drawn block and the routed logic, which make netlists writes
+ROUTED_GDS := $(ROUTED:.v=.gds)
+MACRO_PARTS := $(foreach block,$(filter-out macro,$(DRAWN)),build/gds/$(block).gds) $(ROUTED_GDS)
+build/gds/macro.gds: $(MACRO_PARTS) layout/vi_stage.py
+
+$(ROUTED_GDS): $(ROUTED)
+	@test -f $@
+
+layout: build/lef/bias_distributor.lef
+
+build/lef/bias_distributor.lef: build/gds/macro.gds scripts/macro_lef.py
+	$(PYTHON) scripts/macro_lef.py --gds $< --output $@
+
 # Pictures of the matched blocks for the documents
 picture: build/gds/mirror_array.gds build/gds/trim_dac.gds build/gds/vi_stage.gds
 	$(PYTHON_EXE) layout/render.py --gds build/gds/mirror_array.gds --output doc/mirror_array.png

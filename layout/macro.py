@@ -159,11 +159,12 @@ class Macro:
     # Tracks
 
     def track(self, net, layer, x0, y0, x1, y1, width=None):
+        # square ends, so that two tracks meeting at a corner leave no notch
         half = (width or WIRE[layer]) / 2
         if x0 == x1:
-            box = (x0 - half, min(y0, y1), x1 + half, max(y0, y1))
+            box = (x0 - half, max(0.0, min(y0, y1) - half), x1 + half, min(HEIGHT, max(y0, y1) + half))
         else:
-            box = (min(x0, x1), y0 - half, max(x0, x1), y1 + half)
+            box = (max(0.0, min(x0, x1) - half), y0 - half, min(WIDTH, max(x0, x1) + half), y1 + half)
         self.tracks.append((net, layer, box, (x0, y0), (x1, y1)))
 
     def vertical(self, net, x, y0, y1, layer=MET4):
