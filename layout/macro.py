@@ -85,7 +85,7 @@ MIRROR_GAP_IREF = 62.125
 VR_X = 285.0  # VR rises on met3 right of vi_stage
 IREF_JOG = 77.6  # IREF steps right on met4 below the DAC
 
-# Pins on the boundary, with the track each one ends
+# Pins on the top side, from the logic's right side, and the VDD pin
 TOP_PINS = ["PD", "TRIM4", "TRIM0", "RANGE"]
 VDD_PIN_X = (200.0, 204.0)
 
@@ -112,7 +112,7 @@ class Macro:
         self.draw = Drawing(self.cell)
         self.pins = {}
         self.shapes = {}  # block: {layer: [macro boxes]}
-        self.tracks = []  # (net, layer, x0, y0, x1, y1)
+        self.tracks = []  # (net, layer, box, start, end)
         self.stacks = []
         for block, (path, origin, flip) in BLOCKS.items():
             self.place(block, root / path, origin, flip)
