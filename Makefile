@@ -55,10 +55,16 @@ build/lef/bias_distributor.lef: build/gds/macro.gds scripts/macro_lef.py
 	$(PYTHON) scripts/macro_lef.py --gds $< --output $@
 
 # Pictures of the matched blocks for the documents
-picture: build/gds/mirror_array.gds build/gds/trim_dac.gds build/gds/vi_stage.gds
+picture: build/gds/mirror_array.gds build/gds/trim_dac.gds build/gds/vi_stage.gds build/gds/macro.gds
 	$(PYTHON_EXE) layout/render.py --gds build/gds/mirror_array.gds --output doc/mirror_array.png
 	$(PYTHON_EXE) layout/render.py --gds build/gds/trim_dac.gds --output doc/trim_dac.png --size 700x690
 	$(PYTHON_EXE) layout/render.py --gds build/gds/vi_stage.gds --output doc/vi_stage.png --size 1400x660
+	$(PYTHON_EXE) layout/render.py --gds build/gds/macro.gds --output doc/macro.png --size 1200x820
+
+# Pin table of the datasheet from the macro's LEF
+.PHONY: pins
+pins: build/lef/bias_distributor.lef
+	$(PYTHON) scripts/pin_table.py $< --output doc/macro_pins.rst
 
 # Datasheet plots from the last sign-off run
 plots:
@@ -105,9 +111,18 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into its own log, and the logs are printed in order.
+# The whole circuit and the macro each take most of the run, so side by side they halve it.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # Crossings of the specification's ranges, outside CI

@@ -96,6 +96,39 @@ Operating conditions
      -
      - 10 kOhm
 
+Placing the macro
+-----------------
+
+The block comes as one macro, bias_distributor, of 293.25 um by 196 um
+(0.0575 mm2). layout/macro.py places the drawn analog blocks and the routed
+control logic, draws the VDD and VSS rings and joins the blocks with straight
+tracks. `make layout` writes its GDS to build/gds/macro.gds and its LEF to
+build/lef/bias_distributor.lef (CLASS BLOCK, each pin on its own metal, the
+rest of the metal under OBS). Route to the pins below and keep your own wiring
+off the macro's area.
+
+.. figure:: macro.png
+
+   The macro: the control logic (top left), the trim DAC (left), the OTA and
+   the two bias blocks (middle), the V-to-I stage (right) and the output
+   mirror array (bottom) inside the supply rings.
+
+.. include:: macro_pins.rst
+
+The output currents return through VSS, up to 160 uA in the 40 uA range, and
+I_R falls by about 0.23 % for each mV on the ground of the diode under R_SET.
+Inside the macro the V-to-I stage therefore reaches the VSS pin on a strap of
+its own that carries no output current, and the mirror array has its own
+strap from its axis tap. Connect VSS to your ground with a low resistance
+right at the pin, and keep the four output wires alike up to their loads,
+because the output buses are drawn at equal length up to the pins.
+
+The extracted macro (resistance and capacitance of every wire, including the
+supply straps) is simulated at the three corners by signoff/macro.toml, next
+to the whole-circuit figures of the leaf extractions.
+
+MACRO_TABLE
+
 Electrical characteristics
 --------------------------
 

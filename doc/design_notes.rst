@@ -547,3 +547,21 @@ headroom once IREF rises above about 0.85 V. The load is now the mirror's
 reference unit, two 10/10 halves, which sits within 2 mV of VGN at every
 corner, and the row reads 0.006 % at worst. The headroom of the switches at
 ss_cold is a limit of the DAC to keep in mind if the mirror gate ever rises.
+
+Range ratio and the range switch's supply switch
+------------------------------------------------
+
+The extracted macro missed its range-ratio row at ss_cold, with the 40 uA
+range 0.235 % off four times the 10 uA range against 0.2 %. On the schematics
+the same figure already read 0.144 % there, so the wiring only added to a
+design error. The VCNS replica of range_switch draws its 2 uA through the
+supply switch XMRSW, a single 2/0.15 PMOS, whose 3.3 mV drop at tt cut the
+replica's current and put VCNS about 15 mV below VCN. The switched units'
+cascodes then held their mirror drains lower than the fixed units' did, and
+the switched units carried less current. XMRSW is now eight 2/0.15 fingers in
+parallel, each its own instance and drawn device, so the drop is about
+0.4 mV and VCNS sits 2.4 mV below VCN at tt (range_vcns_on, whose window was
+written around the old gap and now holds VCNS within 5 mV of VCN). On the
+schematics range_reached at ss_cold fell from 0.144 % to 0.021 % with a
+16 um switch (`signoff sim signoff/bias_distributor.toml startup --corner
+ss_cold --schematic` on scratch copies of commit 288e5e0).

@@ -214,3 +214,32 @@ case in every sign-off run.
        poly body's coefficient to first order.
      - drift at tt, ss_cold and ff_hot, and model_temp, whose bench copies
        the whole R_SET string with the diode
+
+The plan's sections on every block drawn, the macro and the two-temperature
+trim were reviewed once the specification was met. The finding below
+concerns the macro; the others concern the two-temperature trim, which is not
+built yet.
+
+.. list-table:: Findings on the macro
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The outputs return up to 160 uA through VSS. With the diode's source
+       on a shared 10 Ohm ring its ground moves by 1.2 mV between the ranges,
+       and I_R falls by 0.23 % per mV, so the code trimmed in the 40 uA
+       range leaves the 10 uA range 0.28 % high. Leaf extractions joined by
+       an ideal top level, or a "c" extraction of the macro, never simulate
+       the ring.
+     - medium
+     - The VSS of vi_stage, where the diode's source is, reaches the VSS pin
+       on its own strap that carries no output current, the mirror array
+       keeps its own strap from its axis tap, and the macro is extracted
+       with "rc".
+     - macro_range_ratio on the extracted macro at tt, ss_cold and ff_hot
+       (signoff/macro.toml), with macro_function and macro_startup

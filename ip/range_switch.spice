@@ -2,7 +2,14 @@
 .subckt range_switch VDD VSS VGP VCP VCNS RNG RNGB
 
 * replica current, 14 units of I_R, switched at the supply side where the PMOS switch has full drive
-XMRSW NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ full gate drive from RNGB, a few mV across it at 2 uA
+XMRSW NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ eight 2/0.15 fingers, 0.4 mV across them at 2 uA, so VCNS follows VCN
+XMRSW_01 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 2 of the supply switch
+XMRSW_02 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 3 of the supply switch
+XMRSW_03 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 4 of the supply switch
+XMRSW_04 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 5 of the supply switch
+XMRSW_05 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 6 of the supply switch
+XMRSW_06 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 7 of the supply switch
+XMRSW_07 NSW RNGB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6 $ finger 8 of the supply switch
 * 14 stack copies, 2 uA
 * replica copy units, typed out by scripts/unit_stacks.py
 XMRM NR1 VGP NSW VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.45 as=0.45 pd=3.6 ps=3.6

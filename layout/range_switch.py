@@ -45,7 +45,8 @@ def build(path):
     left = X0 - END_GAP - TAP_WIDTH
     frame_right = right_edge + END_GAP + TAP_WIDTH
     switch_x = frame_right + END_GAP
-    devices = [(2.0, (0.15,), ("tap", "NSW"), ("RNGB_U",), {"jog": 0.6, "gap": 0.0})]
+    devices = [(2.0, (0.15,), ("tap", "NSW"), ("RNGB_U",), {"jog": 0.6})] * 7 \
+        + [(2.0, (0.15,), ("tap", "NSW"), ("RNGB_U",), {"jog": 0.6, "gap": 0.0})]
     switch_end = plain_row(draw, lines, switch_x, row_y, devices, PSDM, "U", 1, tap_u)
     right = switch_end + END_GAP
 

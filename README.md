@@ -139,6 +139,31 @@ simulates every block from its extracted layout.
 | range_vcns_on | 10 to 20 | mV | 14.99 | – | – | extracted layout |
 | range_vcns_off | at most 1 | mV | 4.541e-05 | – | – | extracted layout |
 
+## Macro
+
+![The macro](doc/macro.png)
+
+A product chip places the block as one macro, bias_distributor, of 293.25 um
+by 196 um (0.0575 mm2, against a target of 0.06 mm2). layout/macro.py places
+the drawn blocks and the routed control logic from the flow, draws the VDD and
+VSS rings and joins the blocks with straight tracks from a net table written
+in the script. The V-to-I stage, where the diode under R_SET takes its ground,
+reaches the VSS pin on its own strap that carries no output current, the
+mirror array keeps its own strap, and the four output buses run at equal
+length to their pins. scripts/macro_lef.py writes the LEF, and the datasheet
+gives the pin table.
+
+signoff/macro.toml signs the macro off on its own: DRC in Magic and KLayout,
+LVS of the flattened macro against the leaf schematics and the kit's cells,
+the LEF, and an extraction with the resistance and capacitance of every wire,
+including the supply straps. Its bench, benches/macro.sp, simulates the
+extracted macro at the three corners: start-up after a 10 us supply ramp, the
+function at trim code 16 in both ranges with the ADC bias-mirror loads, and
+the ratio of the 40 uA range to four times the 10 uA range. A planted fault
+exchanges two TRIM pins at the boundary, which LVS catches.
+
+MACRO_TABLE
+
 ## Results
 
 Every whole-circuit figure below comes from ngspice simulations of every
