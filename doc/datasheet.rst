@@ -127,7 +127,64 @@ The extracted macro (resistance and capacitance of every wire, including the
 supply straps) is simulated at the three corners by signoff/macro.toml, next
 to the whole-circuit figures of the leaf extractions.
 
-MACRO_TABLE
+The table gives the macro's figures and the same figures of the whole circuit
+with the leaf blocks extracted and joined by the top-level netlist, both from
+the CI run of commit fa96dbd (`signoff run signoff/macro.toml` and `signoff run
+signoff/bias_distributor.toml`). The macro's range ratio is held to the 0.2 %
+of the offset rows, and the whole circuit's range_reached to 1 %.
+
+.. list-table:: Extracted macro against the leaf extractions joined by the top-level netlist
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Limit
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Output error at code 16, worst output and range
+     - %
+     - at most 30
+     - extracted macro (macro_function)
+     - 0.4886
+     - 8.609
+     - 8.673
+   * - Output error at code 16, worst output and range
+     - %
+     - at most 30
+     - leaf blocks extracted (function_corners)
+     - 0.3432
+     - 8.791
+     - 8.567
+   * - Start-up after the 10 us supply ramp
+     - us
+     - at most 20
+     - extracted macro (macro_startup)
+     - 0.768
+     - 2.266
+     - 0.6057
+   * - Start-up after the 10 us supply ramp
+     - us
+     - at most 20
+     - leaf blocks extracted (startup_ramp)
+     - 0.8049
+     - 2.276
+     - 0.6113
+   * - 40 uA range against four times the 10 uA range, worst output
+     - %
+     - at most 0.2 (macro), 1 (whole circuit)
+     - extracted macro (macro_range_ratio)
+     - 0.07806
+     - 0.09974
+     - 0.09173
+   * - 40 uA range against four times the 10 uA range, worst output
+     - %
+     - at most 0.2 (macro), 1 (whole circuit)
+     - leaf blocks extracted (range_reached)
+     - 0.06513
+     - 0.08349
+     - 0.0815
 
 Electrical characteristics
 --------------------------
@@ -139,9 +196,9 @@ capacitors). The typical figure is the tt one. Every figure comes from
 ngspice simulations of every analog block extracted from its drawn layout
 (the mirror array with the resistance and capacitance of its wiring, the
 other blocks with its capacitance) and of the control logic from its routed
-netlist, in the release run of commit 1997a9f (`signoff run
-signoff/bias_distributor.toml --release`), unless the Source column says
-otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
+netlist, in the CI run of commit fa96dbd (`signoff run
+signoff/bias_distributor.toml` inside .ci/run on a clean clone), unless the
+Source column says otherwise. The trim rows run at 27 C and 1.8 V at each process corner, and
 the mismatch rows are the sigma of 30 fixed-seed samples.
 
 .. list-table:: Output current at code 16, before trim, output 0 into its load
@@ -158,9 +215,9 @@ the mismatch rows are the sigma of 30 fixed-seed samples.
      - 10.88 (ss_cold)
      - uA
    * - 40 uA range
-     - 36.55 (ff_hot)
-     - 39.83
-     - 43.43 (ss_cold)
+     - 36.57 (ff_hot)
+     - 39.86
+     - 43.48 (ss_cold)
      - uA
    * - Output voltage into the load, 10 uA range
      - 0.886 (ss_cold)
@@ -178,8 +235,8 @@ the mismatch rows are the sigma of 30 fixed-seed samples.
      - 100.2 (ss_cold)
      - dB
    * - Unity-gain frequency of the V-to-I loop
-     - 1.18 (ff_hot)
-     - 1.79
+     - 1.19 (ff_hot)
+     - 1.80
      - 2.56 (ss_cold)
      - MHz
 
@@ -200,30 +257,30 @@ the sign-off configuration, and its Source column says what was simulated.
      - Source
    * - function_tt
      - untrimmed output error at code 16, worst of four outputs and both ranges (10.0 and 40.0 uA)
-     - 0.4202
-     - 0.4202
-     - 0.4202
+     - 0.3432
+     - 0.3432
+     - 0.3432
      - %
      - every analog block extracted, logic from its routed netlist
    * - function_corners
      - untrimmed output error at code 16, worst of four outputs and both ranges, at every corner; 30% is the trim's reach (code 0 gives 0.768 of code 16)
-     - 0.4202
-     - 0.4202
+     - 0.3432
+     - 0.3432
      - 8.791
      - %
      - every analog block extracted, logic from its routed netlist
    * - mismatch_lo
      - sigma of (I0 - I3) over the mean of the four outputs, 10 uA range, fixed-seed mismatch
-     - 0.2649
-     - 0.3071
-     - 0.3508
+     - 0.3074
+     - 0.3566
+     - 0.4074
      - %
      - every analog block extracted, logic from its routed netlist
    * - mismatch_hi
      - sigma of (I0 - I3) over the mean of the four outputs, 40 uA range, fixed-seed mismatch
-     - 0.1325
-     - 0.1536
-     - 0.1755
+     - 0.1594
+     - 0.1847
+     - 0.211
      - %
      - every analog block extracted, logic from its routed netlist
    * - trim_lo
@@ -235,79 +292,79 @@ the sign-off configuration, and its Source column says what was simulated.
      - every analog block extracted, logic from its routed netlist
    * - trim_hi
      - trimmed error from 40.0 uA, worst of four outputs
-     - 0.0255
-     - 0.42
-     - 0.42
+     - 0.09775
+     - 0.3432
+     - 0.3842
      - %
      - every analog block extracted, logic from its routed netlist
    * - trim_span_down
      - 1 - I(code 0) / I(code 16), the smaller of both ranges
-     - 23.16
-     - 23.17
-     - 23.17
+     - 23.18
+     - 23.18
+     - 23.18
      - %
      - every analog block extracted, logic from its routed netlist
    * - trim_span_up
      - I(code 31) / I(code 16) - 1, the smaller of both ranges
-     - 21.69
-     - 21.7
-     - 21.7
+     - 21.73
+     - 21.73
+     - 21.74
      - %
      - every analog block extracted, logic from its routed netlist
    * - compliance
      - (max - min) / I(0.9 V) for outputs from 0.55 V to vdd - 0.2 V, worst output and range
-     - 0.05055
+     - 0.04428
      - 
-     - 0.05055
+     - 0.04428
      - %
      - every analog block extracted, logic from its routed netlist
    * - supply
      - (max - min) / I(1.8 V) for vdd from 1.62 to 1.98 V, outputs at 0.9 V, worst output and range
-     - 0.009919
-     - 0.01089
-     - 0.02216
+     - 0.008751
+     - 0.008751
+     - 0.01065
      - %
      - every analog block extracted, logic from its routed netlist
    * - phase_margin_lo
      - V-to-I loop phase margin, 10 uA range
      - 67.72
      - 71
-     - 73.93
+     - 73.94
      - deg
      - every analog block extracted, logic from its routed netlist
    * - phase_margin_hi
      - V-to-I loop phase margin, 40 uA range
-     - 67.48
-     - 70.81
-     - 73.81
+     - 67.45
+     - 70.8
+     - 73.8
      - deg
      - every analog block extracted, logic from its routed netlist
    * - startup_ramp
      - from the end of a 10 us supply ramp until every output is within 1% of its final value
      - 0.5217
-     - 0.8048
-     - 2.277
+     - 0.8049
+     - 2.276
      - us
      - every analog block extracted, logic from its routed netlist
    * - startup_pd
      - from power-down release until every output is within 1% of its final value
-     - 3.677
+     - 3.674
      - 4.04
-     - 5.182
+     - 5.183
      - us
      - every analog block extracted, logic from its routed netlist
    * - quiescent
      - supply current less the delivered outputs, 40 uA range, from a transient
-     - 37.15
-     - 37.15
-     - 37.15
+     - 37.26
+     - 37.26
+     - 37.26
      - uA
      - every analog block extracted, logic from its routed netlist
    * - model_agreement
      - Verilog-A model against transistors on output current, every trim code, both ranges
-     - 0.02537
-     - 0.03192
-     - 0.03614
+     - 0.01549
+     - 0.01549
+     - 0.02083
      - %
      - model against every analog block extracted, logic from its routed netlist
    * - logic_bench
@@ -347,16 +404,16 @@ the sign-off configuration, and its Source column says what was simulated.
      - routed logic, OpenROAD flow
    * - drift
      - trimmed at 27 C, largest move from the 27 C value over -40 to 125 C
-     - 1.064
-     - 1.064
-     - 1.171
+     - 1.044
+     - 1.044
+     - 1.153
      - %
      - every analog block extracted, logic from its routed netlist
    * - range_settle
      - after a range change, until every output is within 1% of its new value
-     - 1.412
-     - 1.557
-     - 1.76
+     - 1.341
+     - 1.512
+     - 1.728
      - us
      - every analog block extracted, logic from its routed netlist
    * - offset_lo
@@ -368,44 +425,72 @@ the sign-off configuration, and its Source column says what was simulated.
      - every analog block extracted, logic from its routed netlist
    * - offset_hi
      - largest difference between any two outputs over their mean, 40 uA range, nominal models with the extracted source buses of the drawn array
-     - 2.694e-05
-     - 3.491e-05
-     - 4.685e-05
+     - 2.324e-05
+     - 2.932e-05
+     - 3.674e-05
      - %
      - every analog block extracted, logic from its routed netlist
    * - pd_outputs_off
      - largest output current while PD is asserted and settled, either range
-     - 0.001237
+     - 0.001236
      - 0.001389
      - 0.002469
      - uA
      - every analog block extracted, logic from its routed netlist
    * - range_reached
      - settled 40 uA output after PD release in the 40 uA range against four times the settled 10 uA output, worst output
-     - 0.1377
-     - 0.1423
-     - 0.2053
+     - 0.06513
+     - 0.06513
+     - 0.08349
      - %
      - every analog block extracted, logic from its routed netlist
    * - pd_supply_off
      - supply current while PD is asserted and settled, less the loads, either range
-     - 0.01868
+     - 0.01867
      - 0.02334
      - 0.06041
      - uA
      - every analog block extracted, logic from its routed netlist
    * - model_temp
      - Verilog-A model against transistors at -40 and 125 C, code 16, both ranges, with the parameters of the 27 C block runs
-     - 0.02193
-     - 0.02193
-     - 0.0222
+     - 0.0219
+     - 0.0219
+     - 0.02217
      - %
      - model against every analog block extracted, logic from its routed netlist
    * - model_compliance
      - Verilog-A model against transistors with every output held at 0.55 V and at VDD - 0.2 V, code 16, both ranges
-     - 0.004758
-     - 0.006337
-     - 0.007667
+     - 0.004896
+     - 0.006606
+     - 0.008212
+     - %
+     - model against every analog block extracted, logic from its routed netlist
+   * - model_supply
+     - Verilog-A model against transistors on the block's own supply current (less the loads), code 16, each range, with ADC loads
+     - 0.00237
+     - 0.00237
+     - 0.00237
+     - %
+     - model against every analog block extracted, logic from its routed netlist
+   * - model_pd_supply
+     - Verilog-A model against transistors on the supply current in power-down (less the loads), either RANGE level
+     - 0.6647
+     - 0.6647
+     - 0.6647
+     - pA
+     - model against every analog block extracted, logic from its routed netlist
+   * - model_knee
+     - Verilog-A model against transistors with every output held at 0.3 V, below the compliance window, code 16, both ranges
+     - 0.03197
+     - 0.03197
+     - 0.03197
+     - %
+     - model against every analog block extracted, logic from its routed netlist
+   * - model_vref
+     - Verilog-A model against transistors with VREF at 1.1 and 1.3 V through 10 kOhm, code 16, both ranges, with ADC loads
+     - 0.229
+     - 0.229
+     - 0.229
      - %
      - model against every analog block extracted, logic from its routed netlist
 
@@ -563,12 +648,12 @@ current at 0.9 V. The model's knee is that of 27 C and 1.8 V, so take the
 limits of the output window from the operating conditions, not from the
 model.
 
-Against the transistors, at 27 C and 1.8 V, the model agrees to 0.037 %
+Against the transistors, at 27 C and 1.8 V, the model agrees to 0.021 %
 over all 32 codes in both ranges (model_agreement in the table). At -40 and
-125 C it agrees to 0.024 % or better at code 16 (model_temp), and with every
-output held at 0.55 V or at VDD - 0.2 V to 0.008 % or better
-(model_compliance). These three figures are those of the release run of
-commit 1997a9f. The pin terms are compared at tt, code 16, 27 C and 1.8 V in
+125 C it agrees to 0.023 % or better at code 16 (model_temp), and with every
+output held at 0.55 V or at VDD - 0.2 V to 0.009 % or better
+(model_compliance). These three figures are those of the CI run of commit
+fa96dbd. The pin terms are compared at tt, code 16, 27 C and 1.8 V in
 the run of commit 051f824:
 
 .. list-table::
@@ -649,7 +734,7 @@ transistors. `make model-records RUN='...'` runs the compiled model in
 ngspice with the parameters that the model bench took at each sign-off corner,
 over every trim code in both ranges and from -40 to 125 C in steps of 1 C,
 with the outputs held at 0.9 V. The records here use the parameters of the
-release run of commit 1997a9f. The drift of each corner is that of its own
+CI run of commit fa96dbd. The drift of each corner is that of its own
 trimmed code, the code that the trim testbench picked at 27 C.
 
 .. include:: model_records.rst
@@ -657,7 +742,7 @@ trimmed code, the code that the trim testbench picked at 27 C.
 .. figure:: model_drift.png
 
    Change of the trimmed output current with temperature at each sign-off
-   corner's process, from the model (release run of commit 1997a9f). Both
+   corner's process, from the model (CI run of commit fa96dbd). Both
    ranges follow the same curve, because the model's temperature terms are
    those of I_R.
 
@@ -665,7 +750,7 @@ Plots
 -----
 
 The plots are drawn by scripts/datasheet_plots.py from the bench outputs of
-the release run of commit 1997a9f, the same run as the table, with every
+the CI run of commit fa96dbd, the same run as the table, with every
 analog block extracted.
 
 .. figure:: trim_code.png

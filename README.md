@@ -136,8 +136,8 @@ simulates every block from its extracted layout.
 | rset_current | at most 2 | % | 0.3589 | – | – | extracted layout |
 | ota_offset | -2 to 2 | mV | 0.02683 | – | – | extracted layout |
 | cascode_levels | at most 5 | mV | 0.5031 | – | – | extracted layout |
-| range_vcns_on | 10 to 20 | mV | 14.99 | – | – | extracted layout |
-| range_vcns_off | at most 1 | mV | 4.541e-05 | – | – | extracted layout |
+| range_vcns_on | -5 to 5 | mV | 2.36 | – | – | extracted layout |
+| range_vcns_off | at most 1 | mV | 8.617e-05 | – | – | extracted layout |
 
 ## Macro
 
@@ -162,7 +162,25 @@ function at trim code 16 in both ranges with the ADC bias-mirror loads, and
 the ratio of the 40 uA range to four times the 10 uA range. A planted fault
 exchanges two TRIM pins at the boundary, which LVS catches.
 
-MACRO_TABLE
+Its figures below come from the CI run of commit fa96dbd, next to those of the whole circuit with
+the leaf blocks extracted and joined by the top-level netlist. The last line
+of that run was `SIGNOFF PASS macro: 7 passed; not applicable: rebuilt,
+goals`.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| macro_range_ratio | at most 0.2 | % | 0.07806 | 0.09974 | 0.09173 | extracted layout |
+| macro_function | at most 30 | % | 0.4886 | 8.609 | 8.673 | extracted layout |
+| macro_startup | at most 20 | us | 0.768 | 2.266 | 0.6057 | extracted layout |
+
+| Figure | Unit | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Output error at code 16, worst output and range | % | at most 30 | extracted macro (macro_function) | 0.4886 | 8.609 | 8.673 |
+| Output error at code 16, worst output and range | % | at most 30 | leaf blocks extracted (function_corners) | 0.3432 | 8.791 | 8.567 |
+| Start-up after the 10 us supply ramp | us | at most 20 | extracted macro (macro_startup) | 0.768 | 2.266 | 0.6057 |
+| Start-up after the 10 us supply ramp | us | at most 20 | leaf blocks extracted (startup_ramp) | 0.8049 | 2.276 | 0.6113 |
+| 40 uA range against four times the 10 uA range, worst output | % | at most 0.2 (macro), 1 (whole circuit) | extracted macro (macro_range_ratio) | 0.07806 | 0.09974 | 0.09173 |
+| 40 uA range against four times the 10 uA range, worst output | % | at most 0.2 (macro), 1 (whole circuit) | leaf blocks extracted (range_reached) | 0.06513 | 0.08349 | 0.0815 |
 
 ## Results
 
@@ -177,18 +195,17 @@ compare the Verilog-A model with those transistors, the logic rows come from
 Icarus simulations of the RTL, and the flow rows from the stock OpenROAD flow
 of the control logic.
 
-The tables were typed out by scripts/results_table.py from `signoff run
-signoff/bias_distributor.toml --release` on commit 1997a9f and from
-`signoff run` of each block's own configuration on commit 2341fa5, whose
-blocks are the same. The release run ended with `SIGNOFF PASS
-bias_distributor: 3 passed; not applicable: logic, liberty, arcs, reference,
-rebuilt, goals`, and took 82.8 CPU-minutes (user and system time) and
-27 minutes 16 seconds with five cores. The whole of .ci/run on commit
-288e5e0 (clean clone beside a copy of the shared documents, empty HOME,
-CI=true) passed in 19 minutes 16 seconds on 8 cores, with two other jobs
-running on the machine, and took 83 CPU-minutes. That is under the 30 minutes
-that CI aims at on 8 cores, but over the plan's budget of 60 CPU-minutes, so
-a 2-core machine needs about 45 minutes; signoff/pending lists it. Each cell is the worst figure
+The tables were typed out by scripts/results_table.py from the CI run of
+commit fa96dbd: .ci/run on a clean clone beside a copy of the shared
+documents, with an empty HOME and CI=true, which ran `signoff run` on every
+configuration in signoff/. Every configuration ended SIGNOFF PASS, the whole
+circuit with `SIGNOFF PASS bias_distributor: 3 passed; not applicable: logic,
+liberty, arcs, reference, rebuilt, goals`. The whole of .ci/run took
+30 minutes 40 seconds on 8 cores with nothing else running, and 138
+CPU-minutes (user and system time). That is 40 seconds over the 30 minutes
+that CI aims at on 8 cores, and far over the plan's budget of 60 CPU-minutes,
+so a 2-core machine needs over an hour; signoff/pending lists it with its
+causes. Each cell is the worst figure
 at that corner, and a dash marks a row that the specification holds at fewer
 corners.
 
@@ -204,36 +221,40 @@ down are the project's own, beyond the locked ones.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_tt | at most 3 | % | 0.4202 | – | – | every analog block extracted, logic from its routed netlist |
-| function_corners | at most 30 | % | 0.4202 | 8.791 | 8.619 | every analog block extracted, logic from its routed netlist |
-| mismatch_lo | at most 0.6 | % | 0.3071 | 0.3508 | 0.2649 | every analog block extracted, logic from its routed netlist |
-| mismatch_hi | at most 0.6 | % | 0.1536 | 0.1755 | 0.1325 | every analog block extracted, logic from its routed netlist |
+| function_tt | at most 3 | % | 0.3432 | – | – | every analog block extracted, logic from its routed netlist |
+| function_corners | at most 30 | % | 0.3432 | 8.791 | 8.567 | every analog block extracted, logic from its routed netlist |
+| mismatch_lo | at most 0.6 | % | 0.3566 | 0.4074 | 0.3074 | every analog block extracted, logic from its routed netlist |
+| mismatch_hi | at most 0.6 | % | 0.1847 | 0.211 | 0.1594 | every analog block extracted, logic from its routed netlist |
 | trim_lo | at most 2 | % | 0.2805 | 0.161 | 0.453 | every analog block extracted, logic from its routed netlist |
-| trim_hi | at most 2 | % | 0.42 | 0.0255 | 0.2983 | every analog block extracted, logic from its routed netlist |
-| trim_span_down | at least 20 | % | 23.17 | 23.16 | 23.17 | every analog block extracted, logic from its routed netlist |
-| trim_span_up | at least 20 | % | 21.7 | 21.69 | 21.7 | every analog block extracted, logic from its routed netlist |
-| compliance | at most 1 | % | – | 0.05055 | – | every analog block extracted, logic from its routed netlist |
-| supply | at most 0.5 | % | 0.01089 | 0.02216 | 0.009919 | every analog block extracted, logic from its routed netlist |
-| phase_margin_lo | at least 55 | deg | 71 | 67.72 | 73.93 | every analog block extracted, logic from its routed netlist |
-| phase_margin_hi | at least 55 | deg | 70.81 | 67.48 | 73.81 | every analog block extracted, logic from its routed netlist |
-| startup_ramp | at most 20 | us | 0.8048 | 2.277 | 0.6112 | every analog block extracted, logic from its routed netlist |
-| startup_pd | at most 20 | us | 4.04 | 5.182 | 3.856 | every analog block extracted, logic from its routed netlist |
-| quiescent | at most 70 | uA | 37.15 | – | – | every analog block extracted, logic from its routed netlist |
-| model_agreement | at most 1 | % | 0.03192 | 0.03614 | 0.02537 | model against every analog block extracted, logic from its routed netlist |
+| trim_hi | at most 2 | % | 0.3432 | 0.09775 | 0.3842 | every analog block extracted, logic from its routed netlist |
+| trim_span_down | at least 20 | % | 23.18 | 23.18 | 23.18 | every analog block extracted, logic from its routed netlist |
+| trim_span_up | at least 20 | % | 21.73 | 21.73 | 21.74 | every analog block extracted, logic from its routed netlist |
+| compliance | at most 1 | % | – | 0.04428 | – | every analog block extracted, logic from its routed netlist |
+| supply | at most 0.5 | % | 0.008751 | 0.01065 | 0.009923 | every analog block extracted, logic from its routed netlist |
+| phase_margin_lo | at least 55 | deg | 71 | 67.72 | 73.94 | every analog block extracted, logic from its routed netlist |
+| phase_margin_hi | at least 55 | deg | 70.8 | 67.45 | 73.8 | every analog block extracted, logic from its routed netlist |
+| startup_ramp | at most 20 | us | 0.8049 | 2.276 | 0.6113 | every analog block extracted, logic from its routed netlist |
+| startup_pd | at most 20 | us | 4.04 | 5.183 | 3.857 | every analog block extracted, logic from its routed netlist |
+| quiescent | at most 70 | uA | 37.26 | – | – | every analog block extracted, logic from its routed netlist |
+| model_agreement | at most 1 | % | 0.01549 | 0.0178 | 0.02083 | model against every analog block extracted, logic from its routed netlist |
 | logic_bench | at most 0 |  | 0 | – | – | RTL in Icarus |
 | logic_reset | at most 0 |  | 0 | – | – | RTL in Icarus |
 | flow_setup | at least 0 | ns | 10.72 | – | – | routed logic, OpenROAD flow |
 | flow_hold | at least 0 | ns | 0.1934 | – | – | routed logic, OpenROAD flow |
 | flow_route | at most 0 |  | 0 | – | – | routed logic, OpenROAD flow |
-| drift (stretch) | at most 4 | % | 1.064 | 1.117 | 1.171 | every analog block extracted, logic from its routed netlist |
-| range_settle (stretch) | at most 2 | us | 1.557 | 1.412 | 1.76 | every analog block extracted, logic from its routed netlist |
+| drift (stretch) | at most 4 | % | 1.044 | 1.121 | 1.153 | every analog block extracted, logic from its routed netlist |
+| range_settle (stretch) | at most 2 | us | 1.512 | 1.341 | 1.728 | every analog block extracted, logic from its routed netlist |
 | offset_lo | at most 0.2 | % | 0.002217 | 0.002751 | 0.001765 | every analog block extracted, logic from its routed netlist |
-| offset_hi | at most 0.2 | % | 3.491e-05 | 4.685e-05 | 2.694e-05 | every analog block extracted, logic from its routed netlist |
-| pd_outputs_off | at most 0.1 | uA | 0.001389 | 0.001237 | 0.002469 | every analog block extracted, logic from its routed netlist |
-| range_reached | at most 1 | % | 0.1423 | 0.2053 | 0.1377 | every analog block extracted, logic from its routed netlist |
-| pd_supply_off | at most 0.5 | uA | 0.02334 | 0.01868 | 0.06041 | every analog block extracted, logic from its routed netlist |
-| model_temp | at most 1 | % | 0.02193 | 0.02201 | 0.0222 | model against every analog block extracted, logic from its routed netlist |
-| model_compliance | at most 0.5 | % | 0.006337 | 0.007667 | 0.004758 | model against every analog block extracted, logic from its routed netlist |
+| offset_hi | at most 0.2 | % | 2.932e-05 | 3.674e-05 | 2.324e-05 | every analog block extracted, logic from its routed netlist |
+| pd_outputs_off | at most 0.1 | uA | 0.001389 | 0.001236 | 0.002469 | every analog block extracted, logic from its routed netlist |
+| range_reached | at most 1 | % | 0.06513 | 0.08349 | 0.0815 | every analog block extracted, logic from its routed netlist |
+| pd_supply_off | at most 0.5 | uA | 0.02334 | 0.01867 | 0.06041 | every analog block extracted, logic from its routed netlist |
+| model_temp | at most 1 | % | 0.0219 | 0.02199 | 0.02217 | model against every analog block extracted, logic from its routed netlist |
+| model_compliance | at most 0.5 | % | 0.006606 | 0.008212 | 0.004896 | model against every analog block extracted, logic from its routed netlist |
+| model_supply | at most 5 | % | 0.00237 | – | – | model against every analog block extracted, logic from its routed netlist |
+| model_pd_supply | at most 100 | pA | 0.6647 | – | – | model against every analog block extracted, logic from its routed netlist |
+| model_knee | at most 5 | % | 0.03197 | – | – | model against every analog block extracted, logic from its routed netlist |
+| model_vref | at most 5 | % | 0.229 | – | – | model against every analog block extracted, logic from its routed netlist |
 
 offset_lo and offset_hi see the drawn source buses of the extracted array. On
 the schematic alone, before the array was drawn, they read about 1e-8 %, which
@@ -251,7 +272,7 @@ Every DC operating point is found by Newton iteration from the state that a
 process corners and ngspice's own transient operating point can stop on a
 point where Kirchhoff's current law does not hold. The transient benches
 start from zero and ramp the supply up, so they solve no operating point at
-full supply. No DC point of the release run or of the crossings fell back to
+full supply. No DC point of the CI run of commit fa96dbd or of the crossings fell back to
 ngspice's transient operating point. The design notes give the cases.
 
 The crossings of the operating ranges (slow and cold at the high supply, fast
