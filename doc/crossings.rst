@@ -99,8 +99,9 @@ CROSSING_JOBS for more), goes on after a missed row or a failed run, prints
 every row line and collects them in build/crossings/rows.txt. It exits
 non-zero when any row is missed or when any run's log shows a DC operating
 point that fell back to ngspice's transient operating point. The logs of each
-run stay in build/crossings/BENCH.CORNER/. The 50 runs took 12 minutes
-47 seconds with seven at a time on 8 cores, and 71 CPU-minutes.
+run stay in build/crossings/BENCH.CORNER/. The 50 runs on commit d8841cd
+took 12 minutes 47 seconds with seven at a time on 8 cores, and 71
+CPU-minutes.
 
 To refill the results table of this page from the last run, use::
 
@@ -110,18 +111,30 @@ Results
 -------
 
 Every figure below comes from the extracted layouts of the analog blocks.
-No DC point of any run fell back to a transient operating point. The
-untrimmed function error is held only to the trim's reach at the crossings,
-because the typical corner alone holds the untrimmed accuracy. Against the
-previous run on the schematics (commit 7843b1f), no figure moved by more than
-a tenth of its margin except the phase margins, which fell by up to 1.7 deg
-(ff_hot_rlow and fs_cold), an eighth of their margin, with the wiring
-capacitance of VGP.
+The untrimmed function error is held only to the trim's reach at the
+crossings, because the typical corner alone holds the untrimmed accuracy.
+
+On commit d8841cd all 98 rows were met and no DC point of any run fell back
+to a transient operating point. Against the previous run on the schematics
+(commit 7843b1f), no figure moved by more than a tenth of its margin except
+the phase margins, which fell by up to 1.7 deg (ff_hot_rlow and fs_cold), an
+eighth of their margin, with the wiring capacitance of VGP.
+
+The table is from the run on commit 0dbdbb7, after the range switch's supply
+switch became eight fingers and the model bench gained its pin terms. 97 of
+the 98 rows are met. The drift testbench at sf_cold gave no figure: its point
+at -40 C in the 40 uA range (code 5) fell back to ngspice's transient
+operating point even from its own start-up, and the testbench refuses such a
+point. The same point converged on commit d8841cd. Run by hand on the
+testbench's own retry deck, a 20 us start-up, a 50 ns start-up step, an
+iteration limit of 5000 and a 1 TOhm shunt on every node each still fell back.
+The fallback point itself reads VR at 1.19998 V and 39.757 uA on every
+output. signoff/pending lists the case.
 
 .. results table begin
 
 The table below is typed out by scripts/crossings_table.py from the rows of ``make crossings``
-on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where the row is not run.
+on commit 0dbdbb7. A figure in bold is missed, and a dash marks a crossing where the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +153,8 @@ on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where
      - function_corners
      - at most 30 %
      - 8.797
-     - 8.636
-     - 13.89
+     - 8.573
+     - 13.8
      - 14.12
      - 18.33
      - 5.98
@@ -154,37 +167,37 @@ on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where
      - 0.269
      - 0.899
      - 0.2373
-     - 0.881
+     - 0.6736
      - met
    * - trim
      - trim_hi
      - at most 2 %
      - –
      - –
-     - 0.116
-     - 0.766
-     - 0.3762
-     - 0.7515
+     - 0.202
+     - 0.834
+     - 0.2993
+     - 0.7332
      - met
    * - trim
      - trim_span_down
      - at least 20 %
      - –
      - –
-     - 23.17
-     - 23.16
-     - 23.16
-     - 23.17
+     - 23.18
+     - 23.18
+     - 23.18
+     - 23.18
      - met
    * - trim
      - trim_span_up
      - at least 20 %
      - –
      - –
-     - 21.7
-     - 21.69
-     - 21.68
-     - 21.7
+     - 21.73
+     - 21.73
+     - 21.72
+     - 21.73
      - met
    * - mismatch
      - offset_lo
@@ -199,58 +212,58 @@ on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where
    * - mismatch
      - offset_hi
      - at most 0.2 %
-     - 4.385e-05
-     - 2.79e-05
-     - 4.017e-05
-     - 3.066e-05
-     - 5.29e-05
-     - 4.446e-05
+     - 3.637e-05
+     - 2.335e-05
+     - 3.222e-05
+     - 2.609e-05
+     - 3.907e-05
+     - 3.603e-05
      - met
    * - drift
      - drift
      - at most 4 %
-     - 1.121
-     - 1.187
-     - 1.539
-     - 1.66
-     - 1.709
-     - 1.068
-     - met
+     - 1.126
+     - 1.161
+     - 1.512
+     - 1.672
+     - not measured
+     - 1.047
+     - missed at sf_cold
    * - model
      - model_agreement
      - at most 1 %
      - –
      - –
-     - 0.0304
-     - 0.03362
-     - 0.04671
-     - 0.02604
+     - 0.01365
+     - 0.01743
+     - 0.02082
+     - 0.01491
      - met
    * - compliance
      - compliance
      - at most 1 %
-     - 0.07023
-     - 0.05163
-     - 0.05882
-     - 0.05805
-     - 0.05996
-     - 0.05441
+     - 0.06291
+     - 0.04875
+     - 0.05471
+     - 0.05536
+     - 0.0482
+     - 0.04892
      - met
    * - supply
      - supply
      - at most 0.5 %
-     - 0.02216
-     - 0.009913
-     - 0.01807
+     - 0.01065
+     - 0.009917
+     - 0.01066
      - 0.01057
-     - 0.0292
-     - 0.01725
+     - 0.01279
+     - 0.006317
      - met
    * - loop
      - phase_margin_lo
      - at least 55 deg
      - 68.52
-     - 73.62
+     - 73.63
      - 72.61
      - 70.13
      - 69.77
@@ -259,29 +272,29 @@ on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where
    * - loop
      - phase_margin_hi
      - at least 55 deg
-     - 68.27
-     - 73.5
-     - 72.41
-     - 69.98
-     - 69.52
-     - 67.89
+     - 68.25
+     - 73.49
+     - 72.39
+     - 69.97
+     - 69.48
+     - 67.87
      - met
    * - startup
      - startup_ramp
      - at most 20 us
-     - 0.4136
-     - 1.03
+     - 0.4134
+     - 1.032
      - 2.954
      - 0.3744
      - 1.941
-     - 1.676
+     - 1.677
      - met
    * - startup
      - startup_pd
      - at most 20 us
      - 2.867
      - 5.94
-     - 6.344
+     - 6.339
      - 3.538
      - 4.561
      - 4.436
@@ -299,19 +312,19 @@ on commit d8841cd. A figure in bold is missed, and a dash marks a crossing where
    * - startup
      - range_reached
      - at most 1 %
-     - 0.1693
-     - 0.1507
-     - 0.1815
-     - 0.1442
-     - 0.2449
-     - 0.1818
+     - 0.0784
+     - 0.08203
+     - 0.07475
+     - 0.08036
+     - 0.09173
+     - 0.08025
      - met
    * - startup
      - pd_supply_off
      - at most 0.5 uA
      - 0.01914
      - 0.04449
-     - 0.02012
+     - 0.02013
      - 0.05805
      - 0.01859
      - 0.01912

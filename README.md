@@ -272,14 +272,17 @@ Every DC operating point is found by Newton iteration from the state that a
 process corners and ngspice's own transient operating point can stop on a
 point where Kirchhoff's current law does not hold. The transient benches
 start from zero and ramp the supply up, so they solve no operating point at
-full supply. No DC point of the CI run of commit fa96dbd or of the crossings fell back to
-ngspice's transient operating point. The design notes give the cases.
+full supply. No DC point of the CI run of commit fa96dbd fell back to
+ngspice's transient operating point. One point of the crossings does, the
+drift testbench's -40 C point at sf_cold, which signoff/pending lists. The
+design notes give the cases.
 
 The crossings of the operating ranges (slow and cold at the high supply, fast
 and hot at the low supply, the passives against the transistors and the
 skewed process corners) are run outside CI by `make crossings`, with every
 analog block extracted. All 98 of their rows were met on commit d8841cd, and
-their results are in doc/crossings.rst. The line transient (a supply edge of
+97 on commit 0dbdbb7, after the range switch changed, where the drift
+testbench at sf_cold gave no figure. Their results are in doc/crossings.rst. The line transient (a supply edge of
 0.36 V/us between 1.62 and 1.98 V) and the glitch of a PD assertion are
 recorded at the three corners by `make transients`, in doc/transients.rst.
 
