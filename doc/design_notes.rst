@@ -565,3 +565,18 @@ written around the old gap and now holds VCNS within 5 mV of VCN). On the
 schematics range_reached at ss_cold fell from 0.144 % to 0.021 % with a
 16 um switch (`signoff sim signoff/bias_distributor.toml startup --corner
 ss_cold --schematic` on scratch copies of commit 288e5e0).
+
+Drift point at sf_cold after the range switch change
+----------------------------------------------------
+
+After the range switch's supply switch became eight fingers, `make crossings`
+on commit 0dbdbb7 found one DC point that falls back to ngspice's transient
+operating point even from its own start-up: the drift testbench's point at
+-40 C, in the 40 uA range at code 5, at sf_cold. The same point converged on
+commit d8841cd. The fallback point itself looks live (VR 1.19998 V, 39.757 uA
+on every output), but the testbench refuses it, because a transient-op point
+can be accepted with Kirchhoff's current law broken. On the testbench's own
+retry deck, run by hand, a 20 us start-up, a 50 ns start-up step, an
+iteration limit of 5000 and a 1 TOhm shunt on every node each still fell back.
+The case is open on the pending list; the next step is to seed the nodes that
+the extracted blocks add (the per-unit middle nodes start from zero).
