@@ -572,10 +572,13 @@ shows only the systematic part of the drawn array (source-bus drops and
 layout). The mismatch sigma is the random part, and it sets how far apart two
 outputs of one chip can be.
 
-The trimmed current moves by 1.17 % at most from -40 C to 125 C (drift
-in the table). The diode under R_SET cancels the first-order temperature
-coefficient of res_high_po, and the rest is the curvature of the two parts,
-so both ends of the range read slightly low.
+The trimmed current moves from its 27 C value by 1.15 % at most from -40 C
+to 125 C at the three sign-off corners (drift in the table, CI run of commit
+cfb2726), and by up to 1.73 % at the crossings of the operating ranges
+(sf_cold, `make crossings` on commit cfb2726, both from the transistors with
+every analog block extracted). The diode under R_SET cancels the first-order
+temperature coefficient of res_high_po, and the rest is the curvature of the
+two parts, so both ends of the range read slightly low.
 
 Production trim
 ---------------
@@ -600,14 +603,17 @@ Start-up and power-down
 -----------------------
 
 A start-up branch lifts the OTA bias out of the zero-current state, so the
-block starts from a supply ramp and from PD release without help. After a
-10 us supply ramp, every output is within 1 % of its final value in
-2.3 us or less, and after PD release in 5.2 us or less. While PD is 1, each
-output sinks less than 0.003 uA and the block draws less than 0.07 uA. When
-PD is asserted in the 40 uA range, each output pulls briefly to 62 to 65 uA
-before it turns off. The pulse lasts under 1 ns and carries 7.5 to 12.8 fC
-beyond the running current, which dips the 2 pF load of the testbench by 3.1
-to 5.3 mV.
+block starts from a supply ramp and from PD release without help. After a 10
+us supply ramp, every output is within 1 % of its final value in 2.3 us or
+less at the three sign-off corners (CI run of commit cfb2726) and in 2.96 us
+or less at the crossings of the operating ranges (`make crossings` on commit
+cfb2726), and after PD release in 5.2 us or less at the sign-off corners and
+6.35 us or less at the crossings (ss_cold_rhigh gives both crossing figures).
+While PD is 1, each output sinks less than 0.003 uA and the block draws less
+than 0.07 uA. When PD is asserted in the 40 uA range, each output pulls
+briefly to 62 to 65 uA before it turns off. The pulse lasts under 1 ns and
+carries 7.5 to 12.8 fC beyond the running current, which dips the 2 pF load of
+the testbench by 3.1 to 5.3 mV.
 
 A supply edge of 0.36 V/us between 1.62 V and 1.98 V moves the outputs by up
 to 8.2 % while it lasts, and every output is back within 1 % of its final
