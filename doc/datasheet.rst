@@ -572,7 +572,7 @@ shows only the systematic part of the drawn array (source-bus drops and
 layout). The mismatch sigma is the random part, and it sets how far apart two
 outputs of one chip can be.
 
-The trimmed current moves from its 27 C value by 1.15 % at most from -40 C
+The trimmed current moves from its 27 C value by 1.16 % at most from -40 C
 to 125 C at the three sign-off corners (drift in the table, CI run of commit
 cfb2726), and by up to 1.73 % at the crossings of the operating ranges
 (sf_cold, `make crossings` on commit cfb2726, both from the transistors with
@@ -603,8 +603,8 @@ Start-up and power-down
 -----------------------
 
 A start-up branch lifts the OTA bias out of the zero-current state, so the
-block starts from a supply ramp and from PD release without help. After a 10
-us supply ramp, every output is within 1 % of its final value in 2.3 us or
+block starts from a supply ramp and from PD release without help. After a
+10 us supply ramp, every output is within 1 % of its final value in 2.3 us or
 less at the three sign-off corners (CI run of commit cfb2726) and in 2.96 us
 or less at the crossings of the operating ranges (`make crossings` on commit
 cfb2726), and after PD release in 5.2 us or less at the sign-off corners and

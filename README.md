@@ -147,10 +147,10 @@ capacitance and the model's small-signal terms.
 
 The stretch row drift is met. R_SET of res_high_po alone moved the trimmed
 current by about +2.9 % at -40 C and -5.8 % at 125 C, and the diode under
-R_SET brings the worst change to 1.15 % at the three sign-off corners (CI run
-of commit cfb2726) and to 1.73 % at the crossings of the operating ranges
-(sf_cold, `make crossings` on commit cfb2726). The design notes give the three
-attempts and their figures.
+R_SET holds the worst change under 1.16 % at the three sign-off corners (CI
+run of commit cfb2726) and under 1.73 % at the crossings of the operating
+ranges (sf_cold, `make crossings` on commit cfb2726). The design notes give
+the three attempts and their figures.
 
 Every DC operating point is found by Newton iteration from the state that a
 10 us start-up transient reaches, because no fixed seed converges over the
